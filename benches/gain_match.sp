@@ -1,0 +1,71 @@
+tafbridge gain under mismatch, choppers held in each phase in turn, bridge at +10 and -10 mV, closed loop
+.include cells/tafbridge_core.spice
+.param edge=5n tstep=40u
+
+* SUPPLY AND BRIDGE
+* Balanced 1 kOhm arms with the unbalance as a source in series with each mid-point: the bridge's
+* Thevenin form, so both steps of +-10 mV are one source each.
+vdd vdda 0 {vdd}
+vbr vbr 0 {vdd}
+rb1 vbr bp 1k
+rb2 bp 0 1k
+rb3 vbr bn 1k
+rb4 bn 0 1k
+* 1 pF a side for the pads and wiring between the bridge and the IP, as in bench_bridge.
+cpinp inp 0 1p
+cpinn inn 0 1p
+vsp inp bp pwl(0 5m {tstep + 1u} 5m {tstep + 1u + edge} -5m {3 * tstep + 1u} -5m {3 * tstep + 1u + edge} 5m)
+vsn inn bn pwl(0 -5m {tstep + 1u} -5m {tstep + 1u + edge} 5m {3 * tstep + 1u} 5m {3 * tstep + 1u + edge} -5m)
+
+* LEVEL-SHIFTER INPUTS: enabled, released, chopper in phase 0 until 2 tstep + 1 us, then in phase 1
+ven en_s 0 {vddd}
+venb en_bs 0 0
+vh hold_s 0 0
+vhb hold_bs 0 {vddd}
+vc chop_s 0 pwl(0 0 {2 * tstep + 1u} 0 {2 * tstep + 1u + edge} {vddd})
+vcb chop_bs 0 pwl(0 {vddd} {2 * tstep + 1u} {vddd} {2 * tstep + 1u + edge} 0)
+rsen en_s en_d 1k
+rsenb en_bs en_db 1k
+rsh hold_s hold_d 1k
+rshb hold_bs hold_db 1k
+rsc chop_s chop_d 1k
+rscb chop_bs chop_db 1k
+
+cl1 outp 0 10p
+cl2 outn 0 10p
+xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
+
+* The tail ratio sets gm_A / gm_B and chopping does not average it, so the DC gain of each held phase
+* carries it; the chopped gain is the mean of the two. A transient from the operating point at +10 mV in
+* phase 0, then three steps: -10 mV, phase 1, +10 mV, each read after 40 us (about 13 closed-loop time
+* constants). A fresh operating point in phase 1 fails on some seeds, so the transient carries the
+* solution from phase to phase.
+* Operating point by a 50 us pseudo-transient with the supplies ramped over 20 us: Newton from zero
+* fails at the cold corners, and ngspice's own fallback can stop short of the settled state. rshunt
+* gives every node 1 pA/V, far below its junction leakage, without which the divider is singular.
+* cshunt puts 1 fF on every node (far below the device capacitance there), because the ramp's
+* first steps otherwise stall on some seeds. The other operating-point benches also loosen abstol
+* and chgtol; here that stalled the ramp at ff_cold (seed 1, every node NaN; design notes).
+.options method=gear reltol=1e-4 klu rshunt=1e12 cshunt=1e-15
+.control
+optran 0 0 0 10n 50u 20u
+save outp outn inp inn
+* four intervals of tstep = 40 us and 1 us
+tran 50n 161u
+let vo = v(outp) - v(outn)
+let vi = v(inp) - v(inn)
+meas tran o0 find vo at=40.9u
+meas tran i0 find vi at=40.9u
+meas tran o1 find vo at=80.9u
+meas tran i1 find vi at=80.9u
+meas tran o2 find vo at=120.9u
+meas tran i2 find vi at=120.9u
+meas tran o3 find vo at=161u
+meas tran i3 find vi at=161u
+let g0 = (o0 - o1) / (i0 - i1)
+let g1 = (o3 - o2) / (i3 - i2)
+let gain = (g0 + g1) / 2
+echo "# gain $&g0 in phase 0 and $&g1 in phase 1"
+echo "gain = $&gain"
+.endc
+.end

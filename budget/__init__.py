@@ -1,0 +1,1 @@
+from .partition import PARTITION_FILE, Partition, PartitionError, load_partition

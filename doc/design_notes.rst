@@ -1,0 +1,246 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that
+stands in the sources now. All runs named here are schematic runs in ngspice at the typical corner
+unless the entry says otherwise.
+
+Solver time with mismatch on the divider
+----------------------------------------
+
+The 99:1 divider is made of repeated rppd units. With mismatch on, each unit carries its own
+r3_cmc instance with internal nodes, and the default sparse solver took about 25 times as long on
+the offset bench as without mismatch.
+
+- Cause: the sparse solver's ordering on the many small resistor nodes.
+- Fix: ``.options klu`` in every operating-point and transient bench. The noise bench keeps the
+  default solver, because KLU breaks ``.noise``.
+
+Undetermined cascode bias of the sinks
+--------------------------------------
+
+The first NMOS cascode gate came from a replica of the sinks whose own drain voltage was not set
+by anything, so the sinks' VDS was left undetermined by the operating point.
+
+- Cause: the replica sink had no defined bias of its own.
+- Fix: a diode stack of a sink replica and a cascode replica, each at its own current density, in
+  tafbridge_bias. The sinks now sit at their own VGS, above VDSsat at every temperature.
+
+Common-mode loop phase margin of 26 degrees
+-------------------------------------------
+
+The first CMFB had one tail under its sense pair. The loop bench gave 26 degrees of common-mode
+phase margin.
+
+- Cause: too much loop gain, so the crossing came close to the pole at the top-source gates.
+- Fix: split tails joined by a degeneration resistor (rdeg) in tafbridge_cmfb. At balance it
+  carries no current, and it cuts the loop gain about three times. The loop bench now gives
+  71.8 degrees at a 246 kHz crossing.
+
+Misread common-mode loop break
+------------------------------
+
+Breaking the common-mode loop at the divider midpoint gave a positive loop gain.
+
+- Cause: pair B also senses the output common mode through the divider taps, and through its tail
+  closes a second common-mode loop that the break at the midpoint did not open.
+- Fix: the loop bench breaks the common-mode loop at the second-stage outputs, where both paths
+  pass.
+
+Sign error in the loop-gain formula
+-----------------------------------
+
+The first loop bench had one sign wrong in Tian's formula, so the loop gain that it printed was
+wrong.
+
+- Cause: sign of one term of the formula.
+- Fix: the sign corrected in benches/loop.sp. The typical run now gives 88.9 degrees of
+  differential phase margin at a 54 kHz crossing.
+
+Boolean test in ngspice ``let``
+-------------------------------
+
+An expression of the form ``let outside = a > b`` did not give a 0/1 vector in ngspice 45.
+
+- Cause: ``>`` in ``let`` is not a boolean comparison there.
+- Fix: the start-up bench builds the 0/1 vector from ``abs`` (see benches/startup.sp).
+
+Operating point of the disabled circuit
+---------------------------------------
+
+The wake bench failed its operating point at every start condition (singular matrix inside the
+level shifters, the hold switches and the divider, then gmin and source stepping failed, then the
+transient operating point failed).
+
+- Cause: with EN low nothing carries current, so most nodes sit between off devices and the
+  matrix is singular to working precision.
+- Fix: ``rshunt=1e12`` in the wake and supply benches, a 1 pA/V leak at every node, far below the
+  junction leakage that it stands for. With it the disabled outputs settle at VDDA, the case in
+  which pair B starts cut off. The bench also starts the outputs at VSS through a bench switch
+  that opens before EN rises.
+
+Operating points of the gain-match bench
+----------------------------------------
+
+The first gain-match bench took four operating points, one for each bridge sign in each chopper
+phase, with ``alterparam`` and ``reset`` between them. Under mismatch at the typical corner, the
+first operating point was singular under KLU, the one in chopper phase 1 failed on seed 14, and
+on seed 12 ngspice's transient fallback ended short of the settled state and gave a gain of 108.
+
+- Cause: every ``op`` starts from zero, and the closed loop with its long divider chain has no easy
+  path to its solution from there. ``let`` vectors were also lost with their plot at each new
+  ``op``.
+- Fix: one transient that settles 40 us and steps the bridge, the chopper phase and the bridge
+  again, reading the output after 40 us at each step, from an operating point found as described
+  under "Operating points at the cold corners" below.
+
+Operating points at the cold corners
+------------------------------------
+
+The first whole sign-off run found operating points by Newton iteration from zero, with
+ngspice's transient fallback where that failed. At ss_cold and ff_cold 10 to 17 of the 30 offset
+seeds failed outright, and many that converged gave offsets of about 9 mV or noise figures near
+zero, which are no state of the working amplifier.
+
+- Cause: Newton from zero reaches states far from the working one, and the fallback transient,
+  started from the failed state with its default step, stops with "timestep too small" or short of
+  settling.
+- Fix: every operating point is now a 100 us pseudo-transient with the supplies ramped over
+  20 us (``optran 0 0 0 10n 100u 20u``), with gear integration and ``rshunt=1e12``. Runs with
+  100 us and 300 us agreed within 0.02 uV of offset at ss_cold, seed 1. A first step of 50 ns
+  still failed on 14 of 90 seeds at the cold and fast corners; 10 ns passed on all of them. In
+  the next whole run one seed of 150 (tt, seed 29) still stalled in the ramp's first steps; with
+  ``chgtol=1e-15`` and ``abstol=1e-10`` it passed, with abstol alone it did not. In a later
+  whole run (on a clean clone, with cshunt as well) two of 400 still stalled at the input node
+  (offset at ff_cold, seed 22; chop at ss_cold, seed 6). With 1 pF at each bridge pin, for the
+  pads and wiring, both converged, with the rest of their corners (60 offset and 20 chop runs).
+- The pseudo-transient was then shortened to 50 us for CI time. On 59 seeds at ff_cold and
+  ss_cold the offset agreed with the 100 us runs within 0.001 uV.
+- The next whole run (50 us ramps, 1 pF pins) stalled once in about 460 operating points: the
+  gain_match bench at ff_cold, seed 1, where the ramp ended with every node NaN. Single changes
+  made that run pass (no cshunt, default abstol and chgtol, rshunt=1e11, or 20 ns ramp steps),
+  and others did not (gmin=1e-11, a 40 us ramp, the sparse solver). The stall depends on the seed
+  and the settings, not on the circuit, and the seeds are fixed, so each bench's runs are
+  repeatable. With 20 ns steps two other seeds at ff_cold stalled. With the default abstol and
+  chgtol all 30 seeds at ff_cold gave their values, equal to the old ones to six digits where
+  those existed, so gain_match alone keeps the default abstol and chgtol, and its 90 runs were
+  run again with it.
+- A second try inside the deck (the same analysis again with 20 ns steps when the first left no
+  result) gave the value, but the log keeps the first try's error, and signoff counts such a run
+  as failed. The second try was not kept.
+
+Noise referred to the input by a common-mode gain
+-------------------------------------------------
+
+The noise bench gave 14 nV/rtHz at the typical corner, but 0.05 and 0.01 nV/rtHz at the two cold
+corners, and the closed-loop gain it printed at 200 kHz changed from 47 to 92 with no change in
+the operating point.
+
+- Cause: the AC stimulus sat in the bridge's lower return, which moves both inputs together. The
+  gain used to refer the output noise to the input was a ratio of two near-zero differential
+  voltages.
+- Fix: balanced arms with the stimulus in series with each mid-point, in opposite phase. The
+  output noise itself was unchanged; the input-referred figure at the typical corner is now
+  21 nV/rtHz (signoff sim, noise, tt), inside the 24 nV/rtHz budget.
+
+Latch with the outputs high at ss_cold
+--------------------------------------
+
+With the new operating points, 3 of 30 seeds at ss_cold (seeds 6, 14 and 25) settled with the
+output common mode at 2.47 V instead of 1.5 V and the differential output at up to 0.93 V. Pair B
+was off (its tail node at VDDA), pair A's current alone reached the sinks, and the top sources
+carried 14 uA instead of 6.8 uA. The CMFB supplied exactly that at this common mode, so the state
+held. This is the second case of the second plan review, and the CMFB's fourfold steering did not
+cover it at 3.0 V and -40 C, because rdeg limits the steered current to the voltage across it.
+
+- Cause: once the taps rise far enough above VCM to cut pair B off, the top sources must supply
+  twice their nominal current, which the degenerated CMFB reaches only at the latched common mode.
+- Fix: two spill devices (hv PMOS, 20 um x 1 um) from pair B's tail to both folding nodes, with
+  their gates at 0.6 VDDA from the VCM divider. At balance they carry under 0.02% of the tail
+  current. When the taps rise 0.1 VDDA above VCM they take B's tail current into the folding
+  nodes, the top sources need only their nominal current, and the CMFB pulls the common mode
+  down. All 30 seeds at ss_cold then gave offsets between -0.59 and 0.80 mV.
+
+Output common mode 0.15 V above VCM
+-----------------------------------
+
+After the spill devices were added, the gain-match row missed at ss_hot (21 of 150 seeds over all
+corners outside 98.5 to 101.5, the worst at 107). The output common mode sat 0.145 V above VCM at
+tt and 0.19 V at ss_hot without mismatch, and up to 0.34 V on single seeds, where the spill
+devices began to take pair B's current.
+
+- Cause: at balance the CMFB sense tail, mirrored four times, gave 13% less than the top sources
+  must carry (the sinks' current less the pairs'). The degenerated sense pair makes up the rest
+  only with a large common-mode error, about 47 mV for each 0.1 uA.
+- Fix: CMFB tails of 1.02 um and 3.06 um instead of 0.9 um and 2.7 um, the measured ratio of
+  1.133 at all five corners. The gain-match row then gave 99.34 to 100.82 at tt and 99.47 to
+  100.97 at ss_hot (signoff sim, gain_match, tt and ss_hot), and the CM phase margin stayed at
+  70.8 and 68.9 degrees.
+
+Timestep collapse on clock edges in the wake bench
+--------------------------------------------------
+
+In the second whole run the wake bench stopped at ss_cold and ff_cold with "timestep too small"
+about 1.5 ns after a CLK edge (at 10.0, 22.5, 25.0 and 55.0 us), naming the input node or EN.
+
+- Cause: the stdcell sequencer's sharp edges switch the level shifters and choppers at once.
+  At -40 C the Newton iteration at the timepoint just after the edge did not converge, and the
+  step was cut until it stopped. Nodes such as the inputs, held only by resistors and switch
+  channels, carry almost no capacitance of their own in the models.
+- First fix, not enough: ``abstol=1e-10 chgtol=1e-15``. A 30 us run at ss_cold passed, but the
+  next 85 us runs at ss_cold stopped at 12.5, 32.5 and 72.5 us. Runs to 85 us (ss_cold, EN
+  before a rising CLK edge) with the trapezoidal method, with a 2 ns maximum step, or with
+  itl4=100, maxord=2, gmin=1e-10 or the default sparse solver stopped in the same way.
+- Second fix, not enough: ``cshunt=1e-15``, 1 fF from every node to ground, far below the device
+  capacitance at any node of the amplifier. One 85 us run at ss_cold then finished, but in the
+  third whole run the wake bench stopped again at ss_cold (25.0 and 45.0 us) and at ff_cold
+  (50.0 us), each about 1.5 ns after a rising CLK edge. The ramped operating points of the other
+  benches keep cshunt: with it, the one operating point that had stalled in a run of the offset
+  bench at every corner (ff_cold, seed 12) gave its value, and all 150 of the third whole run
+  converged.
+- Fix: all four wake-ups at ss_cold, with the outputs held until EN, were run with seven option
+  sets. With cshunt alone, with the trapezoidal method, with the default sparse solver, or with
+  itl4=50 and gmin=1e-13 they stopped on a CLK edge. They finished with cshunt at 1e-14, with
+  cshunt and ``abstol=1e-10 chgtol=1e-15``, and with 1 pF on INP, INN, EN and CLK. The wake and
+  supply benches now take the last two together: 1 pF at each input stands for the pad and
+  wiring that a bridge and a clock come through (now in bench_bridge for the inputs, and in
+  every bench's own bridge). All four wake-ups at ss_cold and at ff_cold then finished, and so
+  did all five corners of the next whole run on a clean clone.
+
+Wake-up from VSS did not start from VSS
+---------------------------------------
+
+The third whole run recorded the outputs' common mode just before EN. With the outputs held at
+VSS until 8 us, it was back at 3.27 V at tt, 3.0 V at ss_cold and 2.79 V at ff_cold by 9.9 us, so
+the wake-up "from VSS" started from near VDDA at those corners. Only the hot corners stayed near
+0 V.
+
+- Cause: while disabled, the second stages' gates (the first-stage outputs) float, and with the
+  outputs pulled low the Miller capacitors take them low too. The common sources then conduct
+  and charge the 10 pF loads back to VDDA within 2 us. No DC path exists, so the disabled supply
+  current is not changed.
+- Fix: the bench holds the outputs at the rail until EN rises and releases them in the 20 ns
+  after. The common mode at 9.9 us is printed for each of the four wake-ups (cm_before_high and
+  the others) so that the start is visible.
+- The first run of that bench still read 1.37 V at ss_cold and 1.02 V at ff_cold with the
+  outputs held at VSS through the switch's 1 kOhm: the disabled common sources, gates at 0 V,
+  were sourcing over 1 mA. So a disabled chip would drive mA into an output that its user ties
+  low. Fix in the circuit: a PMOS of 1 um x 2 um in each tafbridge_ss pulls the common source's
+  gate to VDDA while EN is low. The disabled outputs now float. At tt the common mode before EN
+  then read 0 V with the outputs held at VSS, the disabled current fell from 0.108 to 0.059 uA,
+  and the raw offset sigma (353 uV at tt and ff_hot) and the loop margins at tt did not move.
+
+Disabled current at the hot fast corner
+---------------------------------------
+
+The architecture allows a disabled IP under 1 uA. Run at every corner (signoff sim of the supply
+bench), it reads 0.059 to 0.08 uA at tt, ss_cold and ss_hot, but 1.08 uA at ff_hot, of which
+1.05 uA flows from VDDD: the leakage of the 30 stdcells of the sequencer at 1.32 V and 125 C. The
+amplifier's own part is 0.03 uA.
+
+- Cause: the sequencer holds its state on VDDD while EN is low, and the kit's stdcells leak about
+  35 nA each at that corner.
+- Status: open, in signoff/pending as idd_off with its best figure. The row idd_off now runs the
+  supply bench at every corner. Ways out for a later attempt: fewer flops (a counter decoded
+  without glitches in place of the hold and ready flops), or a sequencer that the chip's core
+  powers down with the IP.

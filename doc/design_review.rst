@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, and a second
+reading of the plan later added three cases (G1 to G3 below). Every finding is listed with the fix
+that stands in the sources, and with the test or run that covers it. "Run" means that the test has
+been run on the current sources and its result is in the README or in the CI log. "Not run yet"
+means that the test exists only as a plan or as a pending row.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The fast cold corner has the highest closed-loop bandwidth, so the ripple per millivolt of
+       raw offset is largest there. At 0.6 mV of raw offset sigma, 20 seeds all pass the 100 mV
+       ripple limit with only 77% probability.
+     - serious
+     - Raw offset sigma budgeted at 0.45 mV. Pair units sized and partitioned by the error-budget
+       tool (16 units of 75 um x 1 um a side), sinks at about 900 um2.
+     - offset_raw_sigma and ripple rows with their seeds at every corner. Run in CI.
+   * - R2
+     - Printing abs(vos) in a row judged by its sigma reads about 0.6 of the true sigma.
+     - serious
+     - The offset bench prints the signed offset.
+     - offset_raw_sigma row at every corner, negative samples visible in spec/values.csv. Run in
+       CI.
+   * - R3
+     - A bias enabled through the synchronizer, with EN just after a CLK edge, pushes READY
+       past 60 us.
+     - serious
+     - Bias, CMFB and VCM enables follow EN through a level shifter, asynchronous in both
+       directions. Only hold, the chopper gate and READY wait for the two-flop synchronizer.
+       Settled time taken on a one-period sliding average.
+     - wake bench with EN 50 ns before and 50 ns after a CLK edge, rows wakeup, function_tt and
+       function at every corner. Run in CI.
+   * - R4
+     - The level-shifter pull-downs get 1.08 V of gate drive against the cross-coupled PMOS at
+       3.6 V, -40 C and slow NMOS, a crossing that no locked corner holds.
+     - serious
+     - Pull-downs of 8 um against latch PMOS of 0.3 um x 2 um.
+     - The crossing run of the level shifter alone (ss and sf, 3.6 V, 1.08 V, -40 C). Not run
+       yet; it stands in the pending list as ls_crossing.
+   * - R5
+     - NMOS sinks at low gm/Id need up to 0.6 V of VDS when hot, more than the folding nodes
+       were given, so loop gain falls.
+     - minor
+     - NMOS cascode gate from a diode stack of a sink replica and a cascode replica at their own
+       densities. Second-stage input level chosen so that both stacks fit when hot.
+     - VDS minus VDSsat margins printed by the loop bench at every corner. Run in CI.
+   * - R6
+     - With EN low the start-up branch can inject into the bias, so a disabled chip draws current
+       and may restart.
+     - serious
+     - Start-up pull-up gated by EN, and every bias line pulled to its off rail while EN is low.
+     - supply bench prints idd_off_ua from a transient after EN falls, at every corner (project
+       row idd_off, against the architecture's 1 uA). Run in CI. It is met except at ff_hot, where
+       the sequencer's stdcell leakage gives 1.08 uA; that row is on the pending list.
+   * - R7
+     - The output chopper swaps the folding nodes between cascodes whose thresholds differ, which
+       rectifies to a residual offset near the limit with near-minimum cascodes.
+     - serious
+     - Cascodes of 40 um2 each.
+     - residual_offset row with its 20 seeds at every corner. Run in CI.
+   * - R8
+     - At ss_hot the input noise sums to just over the 25 nV/rtHz target, with the sinks and top
+       sources dominant.
+     - minor
+     - Sinks of 45 um x 20 um at low gm/Id and long top sources (24 um x 8 um). Target restated
+       as 24 nV/rtHz at ss_hot. The schematic gives 20.9 nV/rtHz at tt and 26.8 at ss_hot, so the
+       architecture's target is missed at ss_hot while the specification's 30 nV/rtHz is met. A
+       first noise bench drove the bridge in common mode and read near zero at the cold corners;
+       its stimulus is now differential (design notes, noise referred by a common-mode gain).
+     - noise row at every corner. Run in CI.
+   * - R9
+     - With the stdcell sequencer inside every chopper run, CI takes about 36 minutes.
+     - minor
+     - The sequencer is only in the wake and supply benches. Every other bench drives the level
+       shifters from bench sources with 5 ns edges through 1 kOhm.
+     - CI duration printed by .ci/run and recorded in the README. Run: 35 min 24 s on a clean clone
+       (2026-12-25), still over the aim of about 30 minutes, so ci_time is on the pending list.
+   * - G1
+     - Gain follows gm_A / gm_B, which in weak inversion is the ratio of the two tail currents, and
+       chopping does not average it. Tails of 40 um2 give about 0.67% of gain sigma, and no row
+       sampled mismatch on the gain.
+     - serious
+     - Tails of 45 um x 4.5 um (about 200 um2, near 0.3% of ratio sigma by the case's
+       arithmetic; the whole gain, with the pairs and the divider, shows 0.40% to 0.51%). The
+       project row gain_mismatch holds the gain of 30 fixed-seed samples, both chopper phases
+       averaged, to 98.5 to 101.5.
+     - gain_mismatch row (bench gain_match) at tt, ss_cold and ff_cold. Run in CI. One run at all
+       five corners gave gain sigmas of 0.40% to 0.51%, widest at the cold corners, and every
+       sample within 99.17 to 101.13; the hot corners were then dropped from CI for its time.
+   * - G2
+     - While disabled the output common mode floats, and leakage can leave both outputs at VDDA.
+       On enable the divider taps are at VDDA and pair B is cut off, so the top sources must carry
+       more than twice their nominal current for the CMFB to recover.
+     - serious
+     - Two spill devices carry pair B's tail current into the folding nodes once the taps rise
+       0.1 VDDA above VCM, so the top sources never need more than their nominal current. The
+       CMFB's steering alone (a sense device a third of its reference) was not enough: three
+       seeds at ss_cold held the latched state until the spill devices were added.
+     - wake bench with both outputs held at VDDA, and again at VSS, until EN rises, rows wakeup
+       and function at every corner, with the common mode at the start printed. The offset
+       bench's operating points, ramped from zero, also pass through this state at every seed.
+       Run in CI. (Holding the outputs only until 8 us, as first written, let the disabled
+       output stage pull them back to VDDA at tt and cold; the stage is now switched off while
+       EN is low.)
+   * - G3
+     - The chopper phases take the CLK duty cycle, and the residual offset grows as Vos (2D - 1).
+       An ordinary 45 to 55% clock gives many times the 30 uV limit.
+     - serious
+     - The port table in the README requires a CLK duty cycle of 50% within 0.2%.
+     - chop bench at duty cycles of 49.8% and 50.2%, the worse printed (rows residual_offset and
+       ripple). Run in CI.
