@@ -22,16 +22,18 @@ def _figure(name, value):
 
 
 def chop(a):
-    """Residual input offset (signed, uV) and output ripple (mVpp), worst over the files."""
+    """Residual input offset (signed, uV) and output ripple (mVpp), worst over the
+    files and over the window ends in each (default: the record's end)."""
     residuals, ripples = [], []
     for path in a.files:
         t, w = read_wave(path, ["vout"])
-        avg = period_average(t, w["vout"], a.period, t[-1], a.periods)
-        pp = ripple_pp(t, w["vout"], a.period, t[-1], a.periods)
-        residuals.append(avg / a.gain / US)
-        ripples.append(pp * 1e3)
-        print(f"# file {os.path.basename(path)}: residual_uv={residuals[-1]:.6f}, "
-              f"ripple_mvpp={ripples[-1]:.6f}")
+        for end in a.ends or [t[-1]]:
+            avg = period_average(t, w["vout"], a.period, end, a.periods)
+            pp = ripple_pp(t, w["vout"], a.period, end, a.periods)
+            residuals.append(avg / a.gain / US)
+            ripples.append(pp * 1e3)
+            print(f"# file {os.path.basename(path)}, window ending at {end / US:.6g} us: "
+                  f"residual_uv={residuals[-1]:.6f}, ripple_mvpp={ripples[-1]:.6f}")
     _figure("residual_uv", max(residuals, key=abs))
     _figure("ripple_mvpp", max(ripples))
 
@@ -102,7 +104,10 @@ def parser():
         return s
 
     s = common("chop", chop)
-    s.add_argument("files", nargs="+", help="one file per clock duty cycle")
+    s.add_argument("files", nargs="+", help="records of the chopped output")
+    s.add_argument("--ends", type=_positive(float), nargs="+", metavar="T",
+                   help="end times in s of the averaged windows in each record, one per clock "
+                        "duty cycle (default: the record's end)")
     s.add_argument("--gain", type=_positive(float), default=100.0,
                    help="nominal gain to refer vout to the input (default 100)")
     s = common("gain", gain)

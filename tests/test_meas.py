@@ -273,6 +273,29 @@ def test_chop_worst_of_two_duty_cycles(tmp_path):
                        "ripple_mvpp": pytest.approx(5.0, abs=1e-6)}
 
 
+def test_chop_two_windows_in_one_record(tmp_path):
+    # duty cycle A up to 10.3 periods, then B for 6 more in the same record
+    ta, va = chop_wave(10.3 * T, -0.4e-3, [2e-3, 2e-3, 2e-3, 2e-3], seed=3)
+    tb, vb = chop_wave(6 * T, 0.3e-3, [1e-3, 5e-3, 1e-3, 1e-3], ramp=1e-3, seed=4)
+    keep = tb > 0
+    t = np.r_[ta, ta[-1] + tb[keep]]
+    v = np.r_[va, vb[keep]]
+    f = write_wrdata(tmp_path / "c.txt", t, {"vout": v})
+    ends = [10.3 * T, 16.3 * T]
+    for order in (ends, ends[::-1]):
+        got = figures(run("chop", f, "--period", "5e-6", "--periods", "4", "--gain", "100",
+                          "--ends", *order))
+        assert got == {"residual_uv": pytest.approx(-4.0, abs=1e-6),
+                       "ripple_mvpp": pytest.approx(5.0, abs=1e-6)}
+    # the record's end alone sees only B
+    got = figures(run("chop", f, "--period", "5e-6", "--periods", "4", "--gain", "100"))
+    assert got == {"residual_uv": pytest.approx(3.0, abs=1e-6),
+                   "ripple_mvpp": pytest.approx(5.0, abs=1e-6)}
+    # a window past the record fails
+    p = run("chop", f, "--period", "5e-6", "--ends", "10.3e-6", "90e-6")
+    assert p.returncode != 0 and "not covered" in p.stderr and p.stdout == ""
+
+
 # ---------------------------------------------------------------- gain
 def gain_file(path, g, vin, t_end, seed):
     """vout = g*vin + 30 mV offset + 10 mVpp ripple in the last 4 periods;
