@@ -244,3 +244,20 @@ amplifier's own part is 0.03 uA.
   supply bench at every corner. Ways out for a later attempt: fewer flops (a counter decoded
   without glitches in place of the hold and ready flops), or a sequencer that the chip's core
   powers down with the IP.
+
+CI time over its aim
+--------------------
+
+Two runs of ``.ci/run`` on a clean clone took 35 min 24 s and 37 min 27 s on 8 cores, against the
+aim of about 30 minutes in the design review (R9). signoff keeps all 8 workers busy from one queue
+of runs, so the time follows the CPU time of all runs; the chop bench had the largest share (100
+runs, each with two 50 us chopped transients, each after its own 50 us operating-point ramp).
+
+- Cause: each clock duty cycle had a transient and an operating point of its own, and the second
+  spent 30 us settling to a state that differs from the first only by the residual's step.
+- Fix: one 80 us transient, 10 periods at 49.8% duty and then 6 at 50.2%. The script reads the low
+  end over the 4 periods ending at 50 us and the high end over the last 4. On all 100 runs (signoff
+  sim, chop, five corners) the low end read exactly as before and the high end within 0.034 uV of
+  residual and 0.009 mV of ripple, and the bench took 66 CPU-minutes.
+- A run of ``.ci/run`` on a clean clone before this fix, on the machine of that day, took 26 min
+  30 s; the time depends on the machine as well as on the benches.
