@@ -86,7 +86,7 @@ Findings
      - The sequencer is only in the wake and supply benches. Every other bench drives the level
        shifters from bench sources with 5 ns edges through 1 kOhm. The chop bench reads both ends of
        the clock duty range from one transient (design notes, CI time over its aim).
-     - CI duration printed by .ci/run and recorded in the README. Run: CI_TIME on a clean clone
+     - CI duration printed by .ci/run and recorded in the README. Run: 23 min 51 s on a clean clone
        (2026-12-25), within the aim of about 30 minutes. Two earlier runs, before the chop bench
        was shortened, took 35 min 24 s and 37 min 27 s.
    * - G1

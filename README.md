@@ -124,7 +124,7 @@ Both install the Python packages of requirements.txt. The project needs ngspice,
 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has
 built. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs what
-it uses and runs `make test`, and prints its duration: on 8 cores it took CI_TIME on a clean clone
+it uses and runs `make test`, and prints its duration: on 8 cores it took 23 min 51 s on a clean clone
 (2026-12-25), the run that the results above come from.
 
 ## Layout of the sources
