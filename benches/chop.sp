@@ -39,7 +39,7 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 .options method=gear reltol=1e-4 klu abstol=1e-10 chgtol=1e-15 rshunt=1e12 cshunt=1e-15
 * One transient: the low duty cycle is read over the 4 periods before t_hi, after 30 us of settling
 * from the operating point; the high one over the last 4, after 10 us from a step of its residual
-* (at most 0.8% of the raw offset). The averaging windows' ends are given to the script.
+* (at most 0.8% of the raw offset). The windows' ends, 50 and 80 us, are the post script's --ends.
 .control
 optran 0 0 0 10n 50u 20u
 set wr_singlescale
