@@ -291,8 +291,8 @@ def test_chop_two_windows_in_one_record(tmp_path):
     got = figures(run("chop", f, "--period", "5e-6", "--periods", "4", "--gain", "100"))
     assert got == {"residual_uv": pytest.approx(3.0, abs=1e-6),
                    "ripple_mvpp": pytest.approx(5.0, abs=1e-6)}
-    # a window past the record fails
-    p = run("chop", f, "--period", "5e-6", "--ends", "10.3e-6", "90e-6")
+    # a window past the record (which ends at 81.5 us) fails, even beside a valid one
+    p = run("chop", f, "--period", "5e-6", "--ends", "51.5e-6", "90e-6")
     assert p.returncode != 0 and "not covered" in p.stderr and p.stdout == ""
 
 
