@@ -24,7 +24,7 @@ def _figure(name, value):
 def chop(a):
     """Residual input offset (signed, uV) and output ripple (mVpp), worst over the
     files and over the window ends in each (default: the record's end)."""
-    residuals, ripples = [], []
+    residuals, ripples, lines = [], [], []
     for path in a.files:
         t, w = read_wave(path, ["vout"])
         for end in a.ends or [t[-1]]:
@@ -32,8 +32,9 @@ def chop(a):
             pp = ripple_pp(t, w["vout"], a.period, end, a.periods)
             residuals.append(avg / a.gain / US)
             ripples.append(pp * 1e3)
-            print(f"# file {os.path.basename(path)}, window ending at {end / US:.6g} us: "
-                  f"residual_uv={residuals[-1]:.6f}, ripple_mvpp={ripples[-1]:.6f}")
+            lines.append(f"# file {os.path.basename(path)}, window ending at {end / US:.6g} us: "
+                         f"residual_uv={residuals[-1]:.6f}, ripple_mvpp={ripples[-1]:.6f}")
+    print("\n".join(lines))      # only once every window has been read
     _figure("residual_uv", max(residuals, key=abs))
     _figure("ripple_mvpp", max(ripples))
 
