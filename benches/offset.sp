@@ -1,4 +1,5 @@
 tafbridge offset, choppers held, bridge balanced, closed loop
+.include benches/leaves.sp
 .include cells/tafbridge_core.spice
 .param vid=0
 
