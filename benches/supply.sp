@@ -35,7 +35,7 @@ xdut inp inn outp outn en clk ready vdda vddd 0 tafbridge
 .options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 klu rshunt=1e12 cshunt=1e-15
 .control
 save vdd#branch vdi#branch ready
-tran 20n 100u
+tran 100n 100u
 let idd = -(vdd#branch + vdi#branch)
 meas tran ion avg idd from=65u to=75u
 meas tran ioff avg idd from=90u to=100u

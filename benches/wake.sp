@@ -2,7 +2,7 @@ tafbridge wake-up, whole circuit with the sequencer, EN just before and just aft
 .include cells/tafbridge_core.spice
 .include cells/tafbridge.spice
 .include benches/bridge.sp
-.param ten=9.95u vic={vdd} period=5u edge=5n
+.param ten=4.95u vic={vdd} period=5u edge=5n
 
 * SUPPLIES AND BRIDGE
 * The bridge has a supply of its own, so its excitation is not counted as the IP's.
@@ -46,44 +46,44 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save outp outn inp inn ready en
-tran 20n 85u
+tran 100n 80u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)
 let en = v(en)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata wake_before_high.txt vout vin ready en vcm
-meas tran cm_before_high find vcm at=9.9u
-alterparam ten=10.05u
+meas tran cm_before_high find vcm at=4.9u
+alterparam ten=5.05u
 reset
-tran 20n 85u
+tran 100n 80u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)
 let en = v(en)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata wake_after_high.txt vout vin ready en vcm
-meas tran cm_after_high find vcm at=9.9u
-alterparam ten=9.95u
+meas tran cm_after_high find vcm at=4.9u
+alterparam ten=4.95u
 alterparam vic=0
 reset
-tran 20n 85u
+tran 100n 80u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)
 let en = v(en)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata wake_before_low.txt vout vin ready en vcm
-meas tran cm_before_low find vcm at=9.9u
-alterparam ten=10.05u
+meas tran cm_before_low find vcm at=4.9u
+alterparam ten=5.05u
 reset
-tran 20n 85u
+tran 100n 80u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)
 let en = v(en)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata wake_after_low.txt vout vin ready en vcm
-meas tran cm_after_low find vcm at=9.9u
+meas tran cm_after_low find vcm at=4.9u
 .endc
 .end
