@@ -1,12 +1,11 @@
 tafbridge gain under mismatch, choppers held in each phase in turn, bridge at +10 and -10 mV, closed loop
 .include cells/tafbridge_core.spice
+.include benches/drive.sp
 .param edge=5n tstep=40u
 
-* SUPPLY AND BRIDGE
+* BRIDGE
 * Balanced 1 kOhm arms with the unbalance as a source in series with each mid-point: the bridge's
 * Thevenin form, so both steps of +-10 mV are one source each.
-vdd vdda 0 {vdd}
-vbr vbr 0 {vdd}
 rb1 vbr bp 1k
 rb2 bp 0 1k
 rb3 vbr bn 1k
@@ -17,22 +16,10 @@ cpinn inn 0 1p
 vsp inp bp pwl(0 5m {tstep + 1u} 5m {tstep + 1u + edge} -5m {3 * tstep + 1u} -5m {3 * tstep + 1u + edge} 5m)
 vsn inn bn pwl(0 -5m {tstep + 1u} -5m {tstep + 1u + edge} 5m {3 * tstep + 1u} 5m {3 * tstep + 1u + edge} -5m)
 
-* LEVEL-SHIFTER INPUTS: enabled, released, chopper in phase 0 until 2 tstep + 1 us, then in phase 1
-ven en_s 0 {vddd}
-venb en_bs 0 0
-vh hold_s 0 0
-vhb hold_bs 0 {vddd}
+* CHOPPER in phase 0 until 2 tstep + 1 us, then in phase 1
 vc chop_s 0 pwl(0 0 {2 * tstep + 1u} 0 {2 * tstep + 1u + edge} {vddd})
 vcb chop_bs 0 pwl(0 {vddd} {2 * tstep + 1u} {vddd} {2 * tstep + 1u + edge} 0)
-rsen en_s en_d 1k
-rsenb en_bs en_db 1k
-rsh hold_s hold_d 1k
-rshb hold_bs hold_db 1k
-rsc chop_s chop_d 1k
-rscb chop_bs chop_db 1k
 
-cl1 outp 0 10p
-cl2 outn 0 10p
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
 * The tail ratio sets gm_A / gm_B and chopping does not average it, so the DC gain of each held phase
@@ -40,18 +27,14 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 * phase 0, then three steps: -10 mV, phase 1, +10 mV, each read after 40 us (about 13 closed-loop time
 * constants). A fresh operating point in phase 1 fails on some seeds, so the transient carries the
 * solution from phase to phase.
-* Operating point by a 50 us pseudo-transient with the supplies ramped over 20 us: Newton from zero
-* fails at the cold corners, and ngspice's own fallback can stop short of the settled state. rshunt
-* gives every node 1 pA/V, far below its junction leakage, without which the divider is singular.
-* cshunt puts 1 fF on every node (far below the device capacitance there), because the ramp's
-* first steps otherwise stall on some seeds. The other operating-point benches also loosen abstol
-* and chgtol; here that stalled the ramp at ff_cold (seed 1, every node NaN; design notes).
-.options method=gear reltol=1e-4 klu rshunt=1e12 cshunt=1e-15
+* ngspice's default abstol and chgtol: the looser ones of the other benches stalled the ramp at
+* ff_cold (seed 1, every node NaN; design notes).
+.options reltol=1e-4 abstol=1e-12 chgtol=1e-14
 .control
-optran 0 0 0 10n 50u 20u
+optran 0 0 0 10n 30u 20u
 save outp outn inp inn
 * four intervals of tstep = 40 us and 1 us
-tran 50n 161u
+tran 500n 161u
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
 meas tran o0 find vo at=40.9u

@@ -2,11 +2,14 @@
 .subckt tafbridge_bias en enb vbt vbn vbl vcn vcp vdda vss
 * BETA MULTIPLIER
 * K = 8 in weak inversion, so the current is n UT ln(8) / R and gm follows 1/R.
-xmp1 vbp vbp vdda vdda sg13_hv_pmos w=20u l=1u
-xmp2 nb vbp ns ns sg13_hv_pmos w=160u l=1u
+* The multiplier's devices and the line mirrors are long and wide. The top sources carry the sinks'
+* current less the tails', a small difference of two lines set here, so the mismatch of these
+* devices moves the output common mode.
+xmp1 vbp vbp vdda vdda sg13_hv_pmos w=40u l=2u
+xmp2 nb vbp ns ns sg13_hv_pmos w=320u l=2u
 xr1 vdda ns vss rppd w=1u l=160u
-xmn1 vbp nb vss vss sg13_hv_nmos w=4u l=4u
-xmn2 nb nb vss vss sg13_hv_nmos w=4u l=4u
+xmn1 vbp nb vss vss sg13_hv_nmos w=8u l=8u
+xmn2 nb nb vss vss sg13_hv_nmos w=8u l=8u
 
 * START-UP
 * The pull-up only conducts with en high, so a disabled chip draws nothing here.
@@ -16,26 +19,26 @@ xmsd sx enb vss vss sg13_hv_nmos w=1u l=0.45u
 xmst vbp sx vss vss sg13_hv_nmos w=1u l=1u
 
 * SINK LINE, same L and density as the first-stage sinks
-xmp3 vbn vbp vdda vdda sg13_hv_pmos w=40u l=1u
+xmp3 vbn vbp vdda vdda sg13_hv_pmos w=80u l=2u
 xmnb vbn vbn vss vss sg13_hv_nmos w=10u l=20u
 
 * SECOND-STAGE LOAD LINE
-xmp4 vbl vbp vdda vdda sg13_hv_pmos w=40u l=1u
+xmp4 vbl vbp vdda vdda sg13_hv_pmos w=80u l=2u
 xmnl vbl vbl vss vss sg13_hv_nmos w=2.4u l=4u
 
 * TAIL LINE, same L and density as the tails
-xmn3 vbt nb vss vss sg13_hv_nmos w=8u l=4u
+xmn3 vbt nb vss vss sg13_hv_nmos w=16u l=8u
 xmpt vbt vbt vdda vdda sg13_hv_pmos w=15u l=4.5u
 
 * NMOS CASCODE GATE
 * Diode stack of a sink replica and a cascode replica, both at their own densities, so the
 * sinks sit at their own VGS, above VDSsat at every temperature.
-xmp5 vcn vbp vdda vdda sg13_hv_pmos w=20u l=1u
+xmp5 vcn vbp vdda vdda sg13_hv_pmos w=40u l=2u
 xmr1 vcn vcn rr vss sg13_hv_nmos w=6.7u l=2u
 xmr2 rr rr vss vss sg13_hv_nmos w=5u l=20u
 
 * PMOS CASCODE GATE
-xmn4 vcp nb vss vss sg13_hv_nmos w=4u l=4u
+xmn4 vcp nb vss vss sg13_hv_nmos w=8u l=8u
 xmrp vcp vcp vdda vdda sg13_hv_pmos w=1u l=4u
 
 * DISABLE

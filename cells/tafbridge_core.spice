@@ -1,5 +1,11 @@
 * tafbridge_core
 .subckt tafbridge_core inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda vss
+xopen inp inn outp outn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda vss tafbridge_core_open
+.ends tafbridge_core
+
+* The core with the second-stage outputs (ssp, ssn) apart from the output nets, for the loop bench.
+* Every global loop passes there, while each Miller loop stays closed inside tafbridge_ss.
+.subckt tafbridge_core_open inp inn outp outn ssp ssn en_d en_db hold_d hold_db chop_d chop_db vdda vss
 * LEVEL SHIFTERS
 xlsen en_d en_db en enb vdda vss tafbridge_ls
 xlshold hold_d hold_db hold holdb vdda vss tafbridge_ls
@@ -8,8 +14,8 @@ xlschop chop_d chop_db ph phb vdda vss tafbridge_ls
 * BLOCKS
 xbias en enb vbt vbn vbl vcn vcp vdda vss tafbridge_bias
 xfs inp inn tapp tapn o1 o2 vbt vbn vcn vcp vtop vhi ph phb vdda vss tafbridge_fs
-xssp o1 outp vbl en vdda vss tafbridge_ss
-xssn o2 outn vbl en vdda vss tafbridge_ss
+xssp o1 ssp vbl en vdda vss tafbridge_ss
+xssn o2 ssn vbl en vdda vss tafbridge_ss
 xcmfb cm vtop vhi vbl en enb vdda vss tafbridge_cmfb
 xdiv outp tapp tapn outn cm vss tafbridge_div
 xhold outp outn o1 o2 hold holdb vdda vss tafbridge_hold
@@ -29,4 +35,4 @@ cwvtop vtop vss 20f
 cwvhi vhi vss 20f
 cwph ph vss 20f
 cwphb phb vss 20f
-.ends tafbridge_core
+.ends tafbridge_core_open

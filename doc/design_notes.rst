@@ -262,3 +262,25 @@ runs, each with two 50 us chopped transients, each after its own 50 us operating
 - On a later machine, a run of ``.ci/run`` on a clean clone took 26 min 30 s before this fix and
   23 min 51 s after it, with the same figures (the residual offsets at 50.2% duty within 0.04 uV),
   so the time depends on the machine as well as on the benches.
+
+Drawn first stage
+-----------------
+
+layout/tafbridge_fs.py draws tafbridge_fs from the kit's pmosHV and nmosHV PCells. Every unit is one
+PCell of one gate, so the extracted netlist keeps the schematic's one instance a unit and its
+mismatch draws. The pairs follow budget/partition.json: two rows of ABBAABBA and BAABBAAB, every
+unit in one orientation, a dummy and a well tie at each row end, pair A in a well on sa and pair B
+with the two spill devices in a well on sb. Each device drops its left diffusion to a Metal3 track
+below its row and takes its right diffusion and gate to tracks above it, and each net's tracks meet a
+Metal4 spine of that net to the right of the rows, where the ports are labelled.
+
+- The first draw passed the kit's DRC deck and LVS (signoff run signoff/tafbridge_fs.toml --only
+  drc,lvs). Its pair wells were drawn row by row, so each pair sat in two wells joined only through
+  the tie net. The wells now span both rows of a pair, and the centroid measurement, which groups
+  gates by well, found both devices of each pair in one well (8 and 8 units, centroids 0 um apart).
+- The dummies stay in the extracted netlist as transistors with every terminal on the well net, eight
+  more devices for every simulation of the first stage.
+- The units are drawn with their width along y (75 um tall), so the drawn pitch differs from the
+  budget tool's geometry, which lays units side by side along their width. The tool's choice (eight
+  units, two-row common centroid) holds for every correlation length it sweeps, and the drawn pattern
+  is the chosen one.

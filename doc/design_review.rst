@@ -47,15 +47,19 @@ Findings
        3.6 V, -40 C and slow NMOS, a crossing that no locked corner holds.
      - serious
      - Pull-downs of 8 um against latch PMOS of 0.3 um x 2 um.
-     - The crossing run of the level shifter alone (ss and sf, 3.6 V, 1.08 V, -40 C). Not run
-       yet; it stands in the pending list as ls_crossing.
+     - The level shifter's own bench (benches/ls.sp) at the crossings of ``make crossings``
+       (doc/crossings.rst), outside CI. Run: it flips at every crossing, with 3.2 to 5.7 ns of
+       delay, and at ss and sf, 3.6 V, -40 C it still flips with VDDD lowered to 0.8 V (schematic).
    * - R5
      - NMOS sinks at low gm/Id need up to 0.6 V of VDS when hot, more than the folding nodes
        were given, so loop gain falls.
      - minor
      - NMOS cascode gate from a diode stack of a sink replica and a cascode replica at their own
        densities. Second-stage input level chosen so that both stacks fit when hot.
-     - VDS minus VDSsat margins printed by the loop bench at every corner. Run in CI.
+     - VDS minus VDSsat margins of the first stage's stacks, from ``make margins`` (schematic, five
+       corners, doc/stack_margins.rst), outside CI since the margins name devices inside the drawn
+       block (R14), and at two hot crossings in ``make crossings``. Run: no margin below zero, the
+       least 118.6 mV (PMOS cascode, ff_hot).
    * - R6
      - With EN low the start-up branch can inject into the bias, so a disabled chip draws current
        and may restart.
@@ -123,3 +127,118 @@ Findings
      - The port table in the README requires a CLK duty cycle of 50% within 0.2%.
      - chop bench at duty cycles of 49.8% and 50.2%, the worse printed (rows residual_offset and
        ripple). Run in CI.
+
+Review of the first landing and of the plan for the drawn first stage
+----------------------------------------------------------------------
+
+A reading of the first landing against the specification, with short runs of its own at ss_cold,
+ss_hot and ff_hot, added R10 to R13. A reading of the plan for the drawn first stage, the model and
+the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - The start-up bench took its final bias current from the same run, so a bias that never
+       started (13 pA) read 9.4 us at ss_cold and passed bias_startup.
+     - serious
+     - The start-up bench judges the bias against a floor of half the nominal current, taken from
+       the multiplier's equation and not from the run, and prints the run's length when the floor
+       is never reached. It runs every node from zero with a supply ramp and, in the same deck,
+       EN rising with both supplies up, and prints the worse. The final bias current is the figure
+       of the project row bias_current.
+     - bias_startup and bias_current at every corner, and the fault startup_dead (start-up
+       device's gate on VSS), caught by bias_startup.
+   * - R11
+     - With mismatch the output common mode sat up to 170 mV from VDDA/2.
+     - minor
+     -_FIX
+     - Project row cm_error (offset bench, 30 seeds, every corner, at most 100 mV).
+   * - R12
+     - The measured differential crossing reaches 65.7 kHz at ff_hot, not the 44.6 kHz of R1, so
+       the ripple is about 95 Vos and a fresh set of 20 seeds passes 100 mV about 94% of the time.
+     - minor
+     - R1 restated with the measured crossings: 45.2 kHz at ss_cold and 65.7 kHz at ff_hot on the
+       schematic (loop bench). With a raw offset sigma of 0.36 mV the 100 mV limit sits at 2.9
+       sigma. The drawn first stage did not move the crossings enough to change this, so no margin
+       was gained here.
+     - ripple row with its 20 seeds at every corner, and the project row crossing_dm.
+   * - R13
+     - EN is the sequencer's only reset, and nothing watches CLK.
+     - minor
+     - Both rules (EN low while VDDD comes up, CLK running while EN is high) stand in the README's
+       operation section. The datasheet is not written yet.
+     - README. The datasheet is on the pending list.
+   * - R14
+     - The loop bench named devices inside tafbridge_fs, which extraction renames, so every loop
+       row would fail on the drawn block.
+     - serious
+     - No bench in CI names a device inside tafbridge_fs. The stack margins moved to ``make
+       margins`` (schematic, five corners, results in doc/stack_margins.rst).
+     - loop rows on the extracted first stage at every corner.
+   * - R15
+     - A row on the crossing band read from the plan (29 to 44.6 kHz) fails the clean design, and
+       the Miller fault leaves stability_dm met.
+     - serious
+     - Project row crossing_dm holds the differential crossing within 30 to 100 kHz at every
+       corner. Faults miller_tenth and miller_tenth_cm (Cc at a tenth of its area) aim at it and at
+       stability_cm.
+     - Run by hand on the schematic: with the fault the crossing reads 522 kHz and pm_cm 4.4 deg at
+       tt, and both rows fail at four corners (at ff_hot the faulted loop settles off balance at
+       81.5 kHz). In CI both faults are caught.
+   * - R16
+     - CI used 198 CPU-minutes before the drawn block, the faults and the model were added.
+     - serious
+     - Measured by ngspice's iteration counts: the operating-point ramp ran at a fixed 10 ns step
+       for 30 us past the ramp, and the chopped transients were held to a 20 ns step between clock
+       edges. The ramp now stops 10 us after the supplies are up, the chopped and wake transients
+       take up to 100 ns between edges, chop reads two periods at each duty cycle over 55 us, and
+       the wake-ups start at 5 us. No row, corner or seed of the lock was cut.
+     - CPU time printed by .ci/run.
+   * - R17
+     - A SystemVerilog bench that reports with $error would void its own run, and one timed from
+       the internal release misses a synchronizer slip.
+     - serious
+     - For the sequencer's bench, which is not built yet.
+     - Not run yet (seq_tb and fault_ready_early on the pending list).
+   * - R18
+     - The kit's hv MOS mismatch adds dw and dl per instance, so it is no pure area law.
+     - serious
+     - Every area built from separate 75 um x 1 um units, 1 to 16 a device, 400 seeds at tt
+       (``make montecarlo``, doc/budget_monte_carlo.rst, outside CI for its 5.7 CPU-minutes). The
+       tool's closed form at zero correlation length plus a per-unit term from the one-unit run
+       (0.799 mV against Pelgrom's 0.735) predicts every unit count within one standard error.
+       Pairs A and B measure 0.274 +- 0.010 mV at eight units, 5.6% above the area law, and the
+       raw offset budget becomes 0.462 mV against the 0.45 mV target and the 0.8 mV limit.
+     - Run: ``make montecarlo`` (schematic pairs, tt, seeds 1 to 400), no unit count outside two
+       standard errors.
+   * - R19
+     - The 20 fF estimates sit on nets between blocks, which drawing the first stage does not draw.
+     - minor
+     - Kept on every net between blocks in tafbridge_core. The extracted first stage adds its own
+       wiring inside.
+     - -
+   * - R20
+     - A unit drawn on the other branch can be read as a placement swap that LVS cannot see.
+     - minor
+     - The layout fault pair_unit_crossed wires one unit of pair A to ga2 and fx2 (7 and 9 units).
+       layout/measure.py prints each pair's centroid separation from the GDS as the project row
+       pair_centroids.
+     - LVS with the fault (caught), and pair_centroids (0 um) in signoff/tafbridge_fs.toml. Run in
+       CI.
+   * - R21
+     - About 20 us of the wake-up is sequencer timing that the model and the transistors share.
+     - minor
+     - For the model bench, which is not built yet.
+     - Not run yet (model_agreement on the pending list).
+   * - R22
+     - A 5% window around n UT ln 8 / R would fail a healthy bias.
+     - minor
+     - The window only times settling; a dead bias is judged against half the nominal current.
+     - bias_startup with the fault startup_dead.

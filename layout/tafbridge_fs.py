@@ -29,9 +29,11 @@ METAL4_TEXT = (50, 25)
 TRACK = 0.3  # M3 track and M2/M4 line width
 PITCH = 0.7
 WIDE = 0.8  # supply tracks and spines, over the wide-line threshold
+GROUP_GAP = 3.0  # extra space between track groups
 VIA = 0.19
 MARGIN = 1.6  # row edge to first track
 DEVICE_GAP = 1.0  # active to active inside a row
+CHOPPER_GAP = 3.0  # the same in the rows that hold the choppers
 TIE_W = 0.5
 
 PORTS = ["inp", "inn", "tapp", "tapn", "o1", "o2", "vbt", "vbn", "vcn", "vcp", "vtop", "vhi",
@@ -158,8 +160,9 @@ class Builder:
 class Row:
     """Devices and ties side by side, bottom-aligned, in one well or in the substrate."""
 
-    def __init__(self, segments):
+    def __init__(self, segments, gap=DEVICE_GAP):
         self.segments = segments  # [(well net or None, [items])]
+        self.gap = gap
         self.y = 0.0
 
     @property
@@ -178,9 +181,9 @@ class Row:
             start = x
             for item in items:
                 item.x, item.y = x, y
-                x += item.width + DEVICE_GAP
-            self.boxes.append((well, start, x - DEVICE_GAP))
-            x += segment_gap - DEVICE_GAP
+                x += item.width + self.gap
+            self.boxes.append((well, start, x - self.gap))
+            x += segment_gap - self.gap
         self.right = x
 
 
@@ -272,7 +275,9 @@ def build(out):
             ("sb", pair_row(unit, pattern_row, "b", "sb", ["gb1", "gb2"], ["fx1", "fx2"], spill)),
         ]))
 
-    rows = [Row([(None, nmos)]), Row([("vdda", pmos)])] + rows_pairs
+    # The choppers' clock lines run beside the chopped nets of the next device, so these rows are
+    # spaced wider to keep that coupling small and alike on both sides.
+    rows = [Row([(None, nmos)], CHOPPER_GAP), Row([("vdda", pmos)], CHOPPER_GAP)] + rows_pairs
 
     builder = Builder()
     route(builder, rows)
@@ -309,11 +314,10 @@ def route(builder, rows):
             groups.append(("upper", below[c]))
         y += MARGIN
         for side, nets in groups:
-            for net in nets:
-                width = WIDE if net in SUPPLIES else TRACK
-                y += width / 2
-                track_y[(c, side, net)] = y
-                y += width / 2 + (PITCH - TRACK)
+            centres, y = stack(nets, y)
+            for net, centre in centres.items():
+                track_y[(c, side, net)] = centre
+            y += PITCH - TRACK + GROUP_GAP
         y += MARGIN
         if c < len(rows):
             rows[c].place(0.0, y, segment_gap=6.0)
@@ -339,13 +343,7 @@ def route(builder, rows):
     # spines
     nets = sorted({net for (_, _, net) in track_y}, key=net_order)
     x_right = max(row.right for row in rows) + 2.0
-    spine_x = {}
-    x = x_right
-    for net in nets:
-        width = WIDE if net in SUPPLIES else TRACK
-        x += width / 2
-        spine_x[net] = x
-        x += width / 2 + (PITCH - TRACK)
+    spine_x, _ = stack(nets, x_right)
 
     # terminals to tracks
     reach = {}
@@ -377,11 +375,35 @@ def route(builder, rows):
         builder.box(METAL4, x - width / 2, y0, x + width / 2, y1)
 
 
+# Tracks and spines come in these groups, with GROUP_GAP between groups, so that the two nets of a
+# differential pair sit side by side and see the same neighbours. The chopper clocks come first, so
+# that their tracks lie next to the devices and no clock line crosses a chopped net's track.
+GROUPS = [("ph", "phb"), ("vss",), ("vdda",), ("sa", "sb"), ("fx1", "fx2"), ("ga1", "ga2"), ("gb1", "gb2"),
+          ("y1", "y2"), ("z1", "z2"), ("t1", "t2"), ("o1", "o2"), ("inp", "inn"), ("tapp", "tapn"),
+          ("vbt",), ("vbn",), ("vcn",), ("vcp",), ("vtop",), ("vhi",)]
+
+
 def net_order(net):
-    order = ["vss", "vdda", "sa", "sb", "fx1", "fx2", "ga1", "ga2", "gb1", "gb2", "y1", "y2", "z1", "z2",
-             "t1", "t2", "o1", "o2", "inp", "inn", "tapp", "tapn", "ph", "phb", "vbt", "vbn", "vcn",
-             "vcp", "vtop", "vhi"]
+    order = [net for group in GROUPS for net in group]
     return order.index(net)
+
+
+def group_of(net):
+    return next(k for k, group in enumerate(GROUPS) if net in group)
+
+
+def stack(nets, start):
+    """Centre of each net's line, from start on, with GROUP_GAP between groups."""
+    position, previous = start, None
+    centres = {}
+    for net in nets:
+        width = WIDE if net in SUPPLIES else TRACK
+        if previous is not None:
+            position += PITCH - TRACK + (GROUP_GAP if group_of(net) != previous else 0.0)
+        centres[net] = position + width / 2
+        position += width
+        previous = group_of(net)
+    return centres, position
 
 
 if __name__ == "__main__":

@@ -78,6 +78,14 @@ as residual offset, so the clock must be held to 50% within 0.2%.
 EN resets the sequencer asynchronously. Only the hold, the chopper clock gate and READY wait for its
 two-flop synchronizer, so the bias starts without waiting for CLK.
 
+Two rules follow from this, and the user of the IP must keep both:
+
+- EN must be low while VDDD comes up. EN is the sequencer's only reset, so a sequencer powered up
+  with EN high starts from an unknown state.
+- CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
+  phase and the output carries 100 times the raw offset (about 35 mV at one sigma) while READY stays
+  high.
+
 ## Results
 
 All figures come from the schematic (no layout is drawn or extracted yet), from one run of `.ci/run`
