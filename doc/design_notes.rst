@@ -284,3 +284,65 @@ Metal4 spine of that net to the right of the rows, where the ports are labelled.
   budget tool's geometry, which lays units side by side along their width. The tool's choice (eight
   units, two-row common centroid) holds for every correlation length it sweeps, and the drawn pattern
   is the chosen one.
+- The first extracted run (every row of signoff/tafbridge.toml on the extracted first stage, before
+  the CMFB change) gave residual offsets of one sign on almost every seed, about +12 uV at tt
+  against a spread around zero on the schematic, and 31.8 uV at ff_cold, seed 17.
+- Cause: the routing's tracks and spines were packed at one pitch in a fixed net order, so one net
+  of each differential pair had a neighbour of another net where its partner had none (fx1 beside
+  sb, gb1 beside ga2, o2 beside inp, up to 35 fF apart), and the chopper rows placed each device's
+  clock-gate line beside the next device's chopped diffusion, so z2 saw 7.2 fF from ph where z1 saw
+  3.9 fF. A clock edge then puts unequal charge on the two chopped nodes, and the output chopper
+  rectifies the difference into an offset.
+- Fix: tracks and spines grouped by pair with 3 um between groups, the clock tracks placed next to
+  the devices so that no clock line crosses a chopped net's track, and 3 um between devices in the
+  chopper rows. In the extraction the pair nets' total capacitances now agree within 2 fF, and the
+  worst clock coupling difference between the two nets of a pair fell from 3.3 fF to 1.1 fF (z1 and
+  z2 to ph).
+
+Monte Carlo bench of one pair
+-----------------------------
+
+The first pair_mc loop used an unbounded behavioural source of gain 1e9 to balance the pair, and on
+seed 2 of a 2-seed trial it gave offsets near 1.3e5 mV.
+
+- Cause: after Newton failed, gmin stepping converged to false solutions with gate B above 100 V.
+- Fix: the loop output is bounded to +-50 mV by tanh, with a .nodeset at zero. In the 400-seed run
+  every value lies within +-3 mV.
+
+Output common mode at the crossing ss_hot_bcs
+---------------------------------------------
+
+``make crossings`` on the first landing's CMFB gave an output common mode 84 mV above VCM without
+mismatch at ss devices with bcs passives, 125 C and 3.0 V, and up to 201 mV on 2 of 5 seeds.
+
+- Cause: the top sources' current comes from the sink and tail lines, the CMFB sense tail from the
+  second-stage load line, and their ratio drifts with the bias current. There the sense tail fell
+  4.4% short of what the top sources need, and the degenerated sense pair made up the difference
+  only with 90 mV of common-mode error.
+- Fix: the R11 change to the CMFB (more transconductance at balance) and to the bias lines; the
+  crossing was run again on the changed cells (doc/crossings.rst).
+
+CI time at the drawn first stage
+--------------------------------
+
+Adding the extracted first stage, the analog configuration and the faults would have taken CI past
+its budget, so we measured where the time goes with ngspice's own counts (rusage), which do not
+depend on how busy the machine is.
+
+- The operating-point ramp (``optran 0 0 0 10n 50u 20u``) steps at a fixed 10 ns, so each ramp took
+  about 11,500 iterations whatever the circuit did, and every offset, chop, gain, gain-match, noise
+  and loop run starts with one. Stopping it at 30 us, 10 us after the supplies are up, cut that by
+  35 to 40%. On 20 seeds at ss_cold and ff_cold each (offset bench) all runs converged and the
+  offsets agreed with the 50 us ramp within 0.13 uV.
+- The chopped transients spent about 200 steps at each clock edge and were held to 20 ns between
+  edges, where the output is a straight ramp. With up to 100 ns between edges and two whole periods
+  read at each duty cycle (settling 25 us, then 10 us after the duty change), the chop transient fell
+  from 10,543 to 5,181 points. On 20 seeds at ss_cold the residual offsets moved by at most 0.12 uV
+  and the ripple by at most 0.013 mV.
+- The wake-ups take up to 100 ns between edges and start at EN = 5 us instead of 10 us: 8,909
+  points where there were 12,504, with the same settling time (36.35 us at tt) and gain. The supply
+  bench reads the same currents at 100 ns.
+- The gain-match transient holds the choppers and steps the bridge, so it may take 500 ns steps:
+  all 30 gains at tt agreed within 1e-4 with the 50 ns runs.
+- The extracted first stage adds about 15% to each simulation (eight dummies and 370 wiring
+  capacitors); the matrix load time of one operating point rose from 15.2 to 17.8 s.
