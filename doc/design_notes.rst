@@ -346,3 +346,20 @@ depend on how busy the machine is.
   all 30 gains at tt agreed within 1e-4 with the 50 ns runs.
 - The extracted first stage adds about 15% to each simulation (eight dummies and 370 wiring
   capacitors); the matrix load time of one operating point rose from 15.2 to 17.8 s.
+
+Common mode with mismatch (R11)
+-------------------------------
+
+With mismatch the output common mode sat up to 170 mV from VDDA/2 (30 seeds, ss_cold and ss_hot),
+and 167 mV at ff_cold in a 20-seed run on the first landing's cells.
+
+- Cause: the top sources carry the sinks' current less the tails', a small difference of two bias
+  lines, so the mismatch of the beta multiplier and of the line mirrors moves the current that the
+  CMFB must make up, and the degenerated sense pair (rdeg of 577 um) makes it up only with a large
+  common-mode error.
+- Fix: in tafbridge_cmfb a sense pair twice as wide with rdeg cut to 90 um, so more
+  transconductance at balance, tails sized from the top sources' current at the five corners, and
+  the top-source diode at half a top source, so that the pole at vtop stays above the CM loop's
+  crossing; in tafbridge_bias the multiplier and line-mirror devices twice as long and wide. The
+  project row cm_error then read 50.4 mV at worst over 150 runs (clean-clone CI run, extracted first
+  stage), and stability_cm 53.2 deg at worst (ff_hot) against 67.1 deg before.

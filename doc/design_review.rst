@@ -154,12 +154,15 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        EN rising with both supplies up, and prints the worse. The final bias current is the figure
        of the project row bias_current.
      - bias_startup and bias_current at every corner, and the fault startup_dead (start-up
-       device's gate on VSS), caught by bias_startup.
+       device's gate on VSS), caught by bias_startup. Run in CI (clean clone of 8e00129): start-up
+       1.14 us at tt and 1.35 us at worst (ss_hot), bias current 1.93 to 4.19 uA.
    * - R11
      - With mismatch the output common mode sat up to 170 mV from VDDA/2.
      - minor
      -_FIX
-     - Project row cm_error (offset bench, 30 seeds, every corner, at most 100 mV).
+     - Project row cm_error (offset bench, 30 seeds, every corner, at most 100 mV). Run in CI:
+       50.4 mV at worst (ss_hot, seed 12), extracted first stage. At the crossing ss_hot_bcs
+       (``make crossings``) 36.8 mV without mismatch and 70.7 mV at worst of 5 seeds.
    * - R12
      - The measured differential crossing reaches 65.7 kHz at ff_hot, not the 44.6 kHz of R1, so
        the ripple is about 95 Vos and a fresh set of 20 seeds passes 100 mV about 94% of the time.
@@ -168,7 +171,9 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        schematic (loop bench). With a raw offset sigma of 0.36 mV the 100 mV limit sits at 2.9
        sigma. The drawn first stage did not move the crossings enough to change this, so no margin
        was gained here.
-     - ripple row with its 20 seeds at every corner, and the project row crossing_dm.
+     - ripple row with its 20 seeds at every corner, and the project row crossing_dm. Run in CI
+       on the extracted first stage: crossing 42.1 kHz (ss_hot) to 67.9 kHz (ff_cold), ripple
+       74.7 mV at worst (ff_cold, seed 4).
    * - R13
      - EN is the sequencer's only reset, and nothing watches CLK.
      - minor
@@ -181,7 +186,8 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
      - serious
      - No bench in CI names a device inside tafbridge_fs. The stack margins moved to ``make
        margins`` (schematic, five corners, results in doc/stack_margins.rst).
-     - loop rows on the extracted first stage at every corner.
+     - loop rows on the extracted first stage at every corner. Run in CI: stability_dm 88.7 deg
+       and stability_cm 53.2 deg at worst.
    * - R15
      - A row on the crossing band read from the plan (29 to 44.6 kHz) fails the clean design, and
        the Miller fault leaves stability_dm met.
@@ -191,7 +197,7 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        stability_cm.
      - Run by hand on the schematic: with the fault the crossing reads 522 kHz and pm_cm 4.4 deg at
        tt, and both rows fail at four corners (at ff_hot the faulted loop settles off balance at
-       81.5 kHz). In CI both faults are caught.
+       81.5 kHz). In CI both faults are caught (clean clone of 8e00129).
    * - R16
      - CI used 198 CPU-minutes before the drawn block, the faults and the model were added.
      - serious
@@ -200,7 +206,8 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        edges. The ramp now stops 10 us after the supplies are up, the chopped and wake transients
        take up to 100 ns between edges, chop reads two periods at each duty cycle over 55 us, and
        the wake-ups start at 5 us. No row, corner or seed of the lock was cut.
-     - CPU time printed by .ci/run.
+     - CPU time printed by .ci/run. Run: see the README and the design notes (CI time at the
+       drawn first stage).
    * - R17
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.
@@ -241,4 +248,4 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
      - A 5% window around n UT ln 8 / R would fail a healthy bias.
      - minor
      - The window only times settling; a dead bias is judged against half the nominal current.
-     - bias_startup with the fault startup_dead.
+     - bias_startup with the fault startup_dead, caught in CI.

@@ -88,61 +88,95 @@ Two rules follow from this, and the user of the IP must keep both:
 
 ## Results
 
-All figures come from the schematic (no layout is drawn or extracted yet), from one run of `.ci/run`
-on a clean clone on 2026-12-25, which ran `signoff run signoff/tafbridge.toml` at the five corners
-(tt; ss and ff at -40 C and 125 C, with the supplies at their matching ends). Rows with samples use
+The figures come from one run of `.ci/run` on a clean clone of commit 8e00129 on
+2026-12-25, which ran both configurations. In signoff/tafbridge.toml every row simulates the first
+stage as extracted from its GDS (capacitance only), with the other blocks on their schematics and
+20 fF on each net between blocks; that view is named "extracted first stage" below. The corners are
+tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends. Rows with samples use
 fixed mismatch seeds; the value at tt is then the sigma (offset) or the worst seed at tt.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 353.5 uV | 357.8 uV | ss_hot, 30 seeds | schematic |
-| residual_offset | -30 to 30 uV | -11.0 uV | -12.0 uV | ss_hot, seed 5 of 20 | schematic |
-| ripple | at most 100 mV | 47.1 mV | 58.7 mV | ff_hot, seed 13 of 20 | schematic |
-| wakeup | at most 60 us | 36.4 us | 40.1 us | ss_hot | schematic |
-| noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 20.9 nV/rtHz | 26.8 nV/rtHz | ss_hot | schematic |
-| dc_gain | 98.5 to 101.5 | 100.13 | 100.19 | ss_hot | schematic |
-| supply_current | at most 600 uA, at tt | 226.5 uA | (tt only) | tt | schematic |
-| function_tt | 98.5 to 101.5 | 100.14 | (tt only) | tt | schematic |
-| function | 98.5 to 101.5 | 100.14 | 100.19 | ss_hot | schematic |
-| stability_dm | at least 60 deg | 88.9 deg | 88.7 deg | ff_cold | schematic |
-| stability_cm | at least 45 deg | 70.6 deg | 67.1 deg | ff_hot | schematic |
-| bias_startup | at most 10 us | 1.00 us | 1.01 us | ss_cold | schematic |
-| ripple_stretch (stretch) | at most 40 mV | 47.1 mV, missed | 58.7 mV, missed | ff_hot, seed 13 | schematic |
-| residual_stretch (stretch) | -10 to 10 uV | -11.0 uV, missed | -12.0 uV, missed | ss_hot, seed 5 | schematic |
-| gain_mismatch (project row) | 98.5 to 101.5 | 99.28 to 100.96 | 101.13 | ss_cold, seed 27 of 30; run at tt, ss_cold, ff_cold | schematic |
-| idd_off (project row, architecture's budget) | at most 1 uA | 0.059 uA | 1.08 uA, missed (pending) | ff_hot | schematic |
+| offset_raw_sigma | at most 800 uV | 459.6 uV | 459.6 uV | tt, 30 seeds | extracted first stage |
+| residual_offset | -30 to 30 uV | 21.7 uV | 24.8 uV | ss_hot, seed 10 of 20 | extracted first stage |
+| ripple | at most 100 mV | 61.1 mV | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
+| wakeup | at most 60 us | 36.7 us | 40.2 us | ss_hot | extracted first stage |
+| noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 21.1 nV/rtHz | 26.8 nV/rtHz | ss_hot | extracted first stage |
+| dc_gain | 98.5 to 101.5 | 100.15 | 100.19 | ss_hot | extracted first stage |
+| supply_current | at most 600 uA, at tt | 229.1 uA | (tt only) | tt | extracted first stage |
+| function_tt | 98.5 to 101.5 | 100.18 | (tt only) | tt | extracted first stage |
+| function | 98.5 to 101.5 | 100.18 | 100.22 | ss_hot | extracted first stage |
+| stability_dm | at least 60 deg | 88.9 deg | 88.7 deg | ff_cold | extracted first stage |
+| stability_cm | at least 45 deg | 57.8 deg | 53.2 deg | ff_hot | extracted first stage |
+| bias_startup | at most 10 us | 1.14 us | 1.35 us | ss_hot | extracted first stage |
+| ripple_stretch (stretch) | at most 40 mV | 61.1 mV, missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
+| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV, missed | 24.8 uV, missed | ss_hot, seed 10 | extracted first stage |
+| gain_mismatch (project row) | 98.5 to 101.5 | 98.82 to 100.66 | 98.67 | ss_cold, seed 16 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
+| crossing_dm (project row) | 30 to 100 kHz | 53.0 kHz | 42.1 and 67.9 kHz | ss_hot and ff_cold | extracted first stage |
+| bias_current (project row) | at least 0.95 uA | 2.76 uA | 1.93 uA | ss_cold | extracted first stage |
+| cm_error (project row) | at most 100 mV | 38.4 mV | 50.4 mV | ss_hot, seed 12 of 30 | extracted first stage |
+| idd_off (project row, architecture's budget) | at most 1 uA | 0.059 uA | 1.08 uA, missed (pending) | ff_hot | extracted first stage |
+
+signoff/tafbridge_fs.toml judges the drawn block alone: DRC (the kit's KLayout deck) and LVS (Magic
+and Netgen) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds, and three
+project rows measured on the GDS by layout/measure.py are met: every N+ area outside a well lies
+within 16.5 um of a substrate tie (at most 20), the least space beside a wide line is 3.16 um over
+the rule, and the two devices of each pair have their gate centroids 0 um apart. The planted faults
+are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a tenth of
+its area by crossing_dm and stability_cm, and the dead start-up device by bias_startup.
+
+The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage and the
+new bias and CMFB cells; the seeds draw differently once the eight dummies are in the netlist, and
+the rise has not been split between its causes. The residual offsets are no longer spread around
+zero (mean 4.1 uV over the 100 runs): a layout asymmetry of the clock coupling remains (design
+notes, drawn first stage).
 
 Not yet measured, and on the pending list: model_agreement, logic_bench, logic_reset,
 logic_setup_slack, logic_hold_slack and logic_route (the model, the sequencer's bench and its
-place-and-route flow are not built yet). The stretch rows gate nothing.
+place-and-route flow are not built yet). The stretch rows gate nothing. Outside CI, `make crossings`
+(doc/crossings.rst) met every row it ran at five crossings of the specified ranges, `make margins`
+(doc/stack_margins.rst) found no stack margin below zero on the schematic, and `make montecarlo`
+(doc/budget_monte_carlo.rst) found the budget tool's area law within two standard errors at every
+unit count.
+
+![The drawn first stage: pair rows at the top, the PMOS row on VDDA, the NMOS row at the bottom, spines on the right](doc/tafbridge_fs.png)
 
 ![Wake-up at tt: differential output and READY for EN just before and just after a CLK edge, outputs starting at VDDA and at VSS](doc/wake_tt.png)
 
-doc/wake_tt.png is written by tools/plot_wake.py from the wake bench's records at tt of the same run
-(`make` writes the same plot into build/).
+doc/wake_tt.png is written by tools/plot_wake.py from the wake bench's records at tt of the same run,
+with the first stage extracted (`make` writes the same plot into build/).
 
 ## Commands
 
 ```
-make        # builds the sequencer, runs the wake-up at the typical corner, plots it into build/
-make test   # unit tests, then signoff run signoff/tafbridge.toml
+make              # builds the sequencer, runs the wake-up at the typical corner, plots it into build/
+make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml and signoff/tafbridge.toml
+make layout       # draws the first stage into build/gds/tafbridge_fs.gds
+make layout-png   # writes doc/tafbridge_fs.png from that GDS
+make margins      # stack margins of the first stage on the schematic at the five corners, into doc/
+make crossings    # each block's shortest bench at the crossings of the specified ranges, into doc/
+make montecarlo   # the budget tool's area law against 400 seeds of pair Monte Carlo, into doc/
 ```
 
-Both install the Python packages of requirements.txt. The project needs ngspice, Yosys, the IHP SG13G2
-PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has
-built. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs what
-it uses and runs `make test`, and prints its duration: on 8 cores it took 23 min 51 s on a clean clone
-(2026-12-25), the run that the results above come from.
+The last three run outside CI for their CPU time, and each writes its results into doc/ with the run
+that made them, misses too. Every target installs the Python packages of requirements.txt. The
+project needs ngspice, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` (default
+/opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
+run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
+prints its duration and CPU time.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the parents tafbridge_core and tafbridge |
+| layout/ | the first stage's layout script, our own measurements on its GDS, and its picture |
 | rtl/, synth/ | the sequencer and its Yosys script |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and the includes they share |
 | meas/ | period averaging, ripple and settling figures from the benches' records |
-| budget/ | the error-budget tool, whose choice of partitioning cells/tafbridge_fs.spice follows |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| budget/ | the error-budget tool, whose choice of partitioning the netlist and the layout follow, and its Monte Carlo check |
+| crossings/ | the configuration and table generator of `make crossings` |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, the cases they read, and the planted faults |
+| doc/ | the design review table, the design notes and the generated results of the make targets |
