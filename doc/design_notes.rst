@@ -363,3 +363,8 @@ and 167 mV at ff_cold in a 20-seed run on the first landing's cells.
   crossing; in tafbridge_bias the multiplier and line-mirror devices twice as long and wide. The
   project row cm_error then read 50.4 mV at worst over 150 runs (clean-clone CI run, extracted first
   stage), and stability_cm 53.2 deg at worst (ff_hot) against 67.1 deg before.
+- Status: the clean-clone run of 8e00129 took 334.6 CPU-minutes (56 min 27 s on 8 cores) while
+  other simulations ran beside it, against the aim of 175. Under a full machine the CPU time of one
+  run rises several times over (the wake bench at tt took 20 CPU-minutes on a loaded machine against
+  6.8 on an idle one), so the iteration counts above are the measure of the cuts, and the CI time
+  stays open on the pending list (ci_time) until a run on an idle machine shows where it stands.

@@ -91,8 +91,8 @@ Findings
        shifters from bench sources with 5 ns edges through 1 kOhm. The chop bench reads both ends of
        the clock duty range from one transient (design notes, CI time over its aim).
      - CI duration printed by .ci/run and recorded in the README. Run: 23 min 51 s on a clean clone
-       (2026-12-25), within the aim of about 30 minutes. Two earlier runs, before the chop bench
-       was shortened, took 35 min 24 s and 37 min 27 s.
+       (2026-12-25) before the first stage was drawn. With the extracted first stage, the analog
+       configuration and the faults, 56 min 27 s (R16).
    * - G1
      - Gain follows gm_A / gm_B, which in weak inversion is the ratio of the two tail currents, and
        chopping does not average it. Tails of 40 um2 give about 0.67% of gain sigma, and no row
@@ -206,8 +206,10 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        edges. The ramp now stops 10 us after the supplies are up, the chopped and wake transients
        take up to 100 ns between edges, chop reads two periods at each duty cycle over 55 us, and
        the wake-ups start at 5 us. No row, corner or seed of the lock was cut.
-     - CPU time printed by .ci/run. Run: see the README and the design notes (CI time at the
-       drawn first stage).
+     - CPU time printed by .ci/run. Run on a clean clone of 8e00129: 56 min 27 s and 334.6
+       CPU-minutes on 8 cores, with other simulations running beside it. That is over the 175
+       CPU-minute aim, and on two cores it would pass the 120-minute stop, so R16 stays open (ci_time
+       on the pending list).
    * - R17
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.

@@ -164,7 +164,9 @@ project needs ngspice, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `
 /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
-prints its duration and CPU time.
+prints its duration and CPU time. The run behind the results took 56 min 27 s and 334.6 CPU-minutes
+on 8 cores, with other simulations running beside it, over the aim of 175 CPU-minutes; ci_time
+stands on the pending list.
 
 ## Layout of the sources
 
