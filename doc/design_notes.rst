@@ -368,3 +368,20 @@ and 167 mV at ff_cold in a 20-seed run on the first landing's cells.
   run rises several times over (the wake bench at tt took 20 CPU-minutes on a loaded machine against
   6.8 on an idle one), so the iteration counts above are the measure of the cuts, and the CI time
   stays open on the pending list (ci_time) until a run on an idle machine shows where it stands.
+- Per-block split at ss_hot (10 seeds, mismatch on one block at a time): the bias cell gave about
+  55 mV rms of common-mode error, the CMFB about 9 and the first stage about 2. Scaling the bias
+  devices alone left about 38 mV rms (worst 98 mV), the CMFB change alone 33 mV rms (worst 78.5 mV).
+- Side effect: with the Miller capacitor at a tenth (planted fault), the stronger CM loop is
+  unstable. The faults are still caught at ss_hot and ff_hot, but at tt, ss_cold and ff_cold the
+  faulted loop bench ends its ramp away from equilibrium and prints no figure. The loop bench does
+  not yet handle an unstable loop with a figure of its own.
+
+Start-up bench that passed a dead bias (R10)
+--------------------------------------------
+
+- Cause: the final bias current came from the same run, so a bias stuck at 13 pA read 9.4 us.
+- Fix: a floor of half of UT ln(8) / R (n = 1, R from a resistor of the multiplier's size in the same
+  deck, so at the corner's value), which a healthy bias exceeds 4.2 to 4.4 times at every corner, and
+  a second case with EN rising on supplies that are already up. With the first landing's bias cells
+  the faulted bias at ff_hot still started from leakage in the ramped case (0.89 us), and only the
+  EN case caught it (18 us). With the present cells the fault reads 30 us at all five corners.

@@ -197,7 +197,10 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        stability_cm.
      - Run by hand on the schematic: with the fault the crossing reads 522 kHz and pm_cm 4.4 deg at
        tt, and both rows fail at four corners (at ff_hot the faulted loop settles off balance at
-       81.5 kHz). In CI both faults are caught (clean clone of 8e00129).
+       81.5 kHz). With the R11 cells the stronger CM loop goes unstable with the fault: in CI
+       (clean clone of 8e00129) both faults are caught at ss_hot and ff_hot (pm_cm -26 and -36 deg
+       in a run on those cells), while at tt, ss_cold and ff_cold the faulted operating point ends
+       away from equilibrium and the loop bench prints no figure.
    * - R16
      - CI used 198 CPU-minutes before the drawn block, the faults and the model were added.
      - serious

@@ -125,9 +125,10 @@ the rule, and the two devices of each pair have their gate centroids 0 um apart.
 are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a tenth of
 its area by crossing_dm and stability_cm, and the dead start-up device by bias_startup.
 
-The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage and the
-new bias and CMFB cells; the seeds draw differently once the eight dummies are in the netlist, and
-the rise has not been split between its causes. The residual offsets are no longer spread around
+The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The new
+bias and CMFB cells alone give 352.2 uV at tt on the schematic (349.6 and 356.7 uV at ss_cold and
+ss_hot, 30 seeds, `signoff sim --schematic`), so the rise comes with the extracted first stage, whose
+eight dummies also change the seeds' draws; which of its terms causes it has not been found. The residual offsets are no longer spread around
 zero (mean 4.1 uV over the 100 runs): a layout asymmetry of the clock coupling remains (design
 notes, drawn first stage).
 
