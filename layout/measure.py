@@ -176,7 +176,7 @@ def centroid_separation(layout, top, unit):
                 raise MeasureError(f"gate at {centre} has no net")
             groups.setdefault(net.cluster_id, []).append(gate)
         devices = []
-        for cluster, members in groups.items():
+        for members in groups.values():
             tied = _touches_well_diffusion(l2n, poly, diffusion, members[0], well_region, layout)
             if not tied:
                 devices.append(members)

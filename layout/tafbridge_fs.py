@@ -1,6 +1,4 @@
 import json
-import os
-import sys
 
 import pya
 
@@ -78,7 +76,6 @@ class Tie:
     def __init__(self, name, net, height, substrate):
         self.name, self.net, self.height, self.substrate = name, net, height, substrate
         self.x = self.y = 0.0
-        self.l = 0.0
 
     @property
     def width(self):
