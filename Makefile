@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 SEQ := build/seq/tafbridge_seq.spice
 WAKE_RUN := build/signoff/tafbridge.sim.wake/spec/wake/tt
-WAKE_FILES := $(addprefix $(WAKE_RUN)/wake_,before_high.txt after_high.txt before_low.txt after_low.txt)
+WAKE_FILES := $(addprefix $(WAKE_RUN)/wake_,before_high.txt after_low.txt)
 
 .PHONY: all deps seq wake plot test clean layout layout-png
 

@@ -27,7 +27,9 @@ cl2 outn 0 10p
 cready ready 0 10f
 xdut inp inn outp outn en clk ready vdda vddd 0 tafbridge
 
-* Outputs start at a rail. The disabled amplifier leaves them floating, so a leak can take them there.
+* Outputs start at a rail, VDDA in the first case and VSS in the second. The disabled amplifier leaves
+* them floating, so a leak can take them there. Both rails gave the same settling time within 0.01 ns with
+* either EN phase at every corner (design notes), so each phase takes one rail.
 * At tt and cold its floating common sources pull both back to VDDA within 2 us of a release, so a
 * bench switch holds both at vic until EN rises, and opens in the 20 ns after.
 vpre pre 0 {vic}
@@ -46,7 +48,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save outp outn inp inn ready en
-tran 100n 80u
+
+* EN JUST BEFORE A CLK EDGE, outputs starting at VDDA
+tran 100n 70u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)
@@ -54,30 +58,12 @@ let en = v(en)
 let vcm = (v(outp) + v(outn)) / 2
 wrdata wake_before_high.txt vout vin ready en vcm
 meas tran cm_before_high find vcm at=4.9u
+
+* EN JUST AFTER A CLK EDGE, outputs starting at VSS
 alterparam ten=5.05u
-reset
-tran 100n 80u
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let ready = v(ready)
-let en = v(en)
-let vcm = (v(outp) + v(outn)) / 2
-wrdata wake_after_high.txt vout vin ready en vcm
-meas tran cm_after_high find vcm at=4.9u
-alterparam ten=4.95u
 alterparam vic=0
 reset
-tran 100n 80u
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let ready = v(ready)
-let en = v(en)
-let vcm = (v(outp) + v(outn)) / 2
-wrdata wake_before_low.txt vout vin ready en vcm
-meas tran cm_before_low find vcm at=4.9u
-alterparam ten=5.05u
-reset
-tran 100n 80u
+tran 100n 70u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let ready = v(ready)

@@ -240,10 +240,26 @@ amplifier's own part is 0.03 uA.
 
 - Cause: the sequencer holds its state on VDDD while EN is low, and the kit's stdcells leak about
   35 nA each at that corner.
-- Status: open, in signoff/pending as idd_off with its best figure. The row idd_off now runs the
-  supply bench at every corner. Ways out for a later attempt: fewer flops (a counter decoded
-  without glitches in place of the hold and ready flops), or a sequencer that the chip's core
-  powers down with the IP.
+- First attempt: none on the sequencer. The row idd_off was left pending with its best figure, and
+  it runs the supply bench at every corner.
+- Second attempt, fewer flops: hold and READY decoded from a Gray-coded count of the cycles since
+  the release. One bit changes a cycle, so both decodes are free of glitches, and two flops of
+  66 nA each go. In a sequencer-only deck at ff, 1.32 V and 125 C, with EN low and CLK running
+  through 1 kOhm, the sequencer drew 0.944 uA against 1.045 uA before. That would leave the row at
+  about 0.97 uA, too close to the limit.
+- Third attempt, no switching while disabled: EN low holds the internal clock high (clk | ~en), so
+  the flops and the latch stop toggling, and the 4x clock input buffer goes. The same deck read
+  0.819 uA. The supply bench then read 0.854 uA at ff_hot and 0.010 uA at tt (signoff sim, supply,
+  extracted first stage).
+- Checked at transistor level (a sequencer-only transient at tt, ss at -40 C and 125 C, and ff at
+  125 C, EN just before and just after a CLK edge): hold falls on the 4th rising CLK edge and READY
+  rises on the 11th, each with one transition, and no chop pulse is shorter than half a period.
+  The ss and 125 C case stopped on 'timestep too small' at CLK until the deck took the wake bench's
+  options (cshunt, abstol, chgtol).
+- Side effect in simulation: with the clock held, the RTL's flops only clear on a falling edge of
+  EN, so a testbench whose EN starts at 0 with no edge leaves them unknown. The testbenches start
+  EN unknown and drive it low, as the chip's core does when it comes up.
+- Status: idd_off met at every corner and left the pending list.
 
 CI time over its aim
 --------------------
@@ -385,3 +401,37 @@ Start-up bench that passed a dead bias (R10)
   a second case with EN rising on supplies that are already up. With the first landing's bias cells
   the faulted bias at ff_hot still started from leakage in the ramped case (0.89 us), and only the
   EN case caught it (18 us). With the present cells the fault reads 30 us at all five corners.
+
+Wake bench cost and the disabled outputs' starting rail
+-------------------------------------------------------
+
+A clean-clone run of ``.ci/run`` at 43d9ee3, with a few single simulations and a place-and-route
+run beside it, took 45 min 47 s and 285.6 CPU-minutes. Summed over the run folders, the wake bench took 93.5 minutes
+(5 runs of four 80 us transients), chop 87, gain_match 35, offset 35 and supply 22.
+
+- Cause: each wake run repeated both EN phases with the outputs starting at VDDA and at VSS, and the
+  two starting rails gave the same settling time within 0.01 ns and the same READY gain to six
+  digits at all five corners, because the hold and the CMFB set the output state before release.
+- Fix: EN just before a CLK edge starts from VDDA and EN just after starts from VSS, so each rail
+  is still run once, and each transient ends at 70 us (READY by 60.005 us, one period read after
+  it, and the final value over the last two periods). One transient at tt took 213 CPU-seconds
+  with the old sequencer at 80 us, 192 with the new one and 175 with the new one at 70 us, and the
+  settling time at tt read 36.656 us as before. The supply bench reads its enabled current over 30 to 40 us and
+  its disabled current 14 us after EN falls, in a 65 us transient.
+- Tried and dropped: reltol=1e-3 in the wake deck halved its time points but read 29.2 us at tt
+  against 36.7 us, and a 20 or 50 ns step in the operating-point ramp lost 1 and 6 of 30 seeds at
+  ff_cold ('timestep too small').
+
+Sequencer flow traps
+--------------------
+
+- With EN gating the clock, CTS inserted a dummy load whose output had no net, and the flow's
+  final report hung for 27 minutes in its image step (GUI-0111). Fix: CTS_ARGS with
+  -dont_use_dummy_load.
+- The resizer swapped the clock gate's two AND inputs after synthesis, so the data checks that
+  the constraints put on its pins compared the clock with itself the wrong way round (hold slack
+  -0.85 ns). Fix: SKIP_PIN_SWAP.
+- EN now reaches the chopper, hold and READY outputs through the clock gate. Those paths were
+  judged against the 10 ns bound less the outputs' 1000 ns delay (setup slack -991 ns). They are
+  false paths, because those outputs sit at their disabled levels whenever EN moves.
+

@@ -1,8 +1,5 @@
 // Enable sequencer of the tafbridge amplifier.
-module tafbridge_seq #(
-    parameter int N_HOLD  = 2,  // cycles from release to hold low
-    parameter int N_READY = 9   // cycles from release to ready
-) (
+module tafbridge_seq (
     input  logic clk,
     input  logic en,
     output logic en_q,
@@ -14,25 +11,20 @@ module tafbridge_seq #(
     output logic ready
 );
 
-  if (N_HOLD < 1 || N_READY < 1) begin : g_bad_param
-    $error("tafbridge_seq: N_HOLD and N_READY must be >= 1");
-  end
+  logic clk_held, sync1, release_q, gate_q;
+  (* fsm_encoding = "none" *) logic [3:0] step;  // Gray-coded cycles since release
 
-  localparam int NMAX = (N_HOLD > N_READY) ? N_HOLD : N_READY;
-  localparam int CW = $clog2(NMAX + 1);
-  localparam logic [CW-1:0] CMAX = CW'(NMAX);
-  localparam logic [CW-1:0] CHOLD = CW'(N_HOLD - 1);
-  localparam logic [CW-1:0] CREADY = CW'(N_READY - 1);
-
-  logic sync1, release_q, gate_q;
-  logic [CW-1:0] cnt;
+  // CLOCK HELD WHILE DISABLED
+  // EN low holds the internal clock high, so a disabled sequencer only leaks. clk_held rises only
+  // on a CLK edge while EN is high, so EN rising never makes an edge of its own.
+  assign clk_held = clk | ~en;
 
   // BIAS ENABLE, NOT SYNCHRONIZED
   assign en_q  = en;
   assign en_qb = ~en;
 
   // SYNCHRONIZER
-  always_ff @(posedge clk or negedge en)
+  always_ff @(posedge clk_held or negedge en)
     if (!en) begin
       sync1     <= 1'b0;
       release_q <= 1'b0;
@@ -41,27 +33,36 @@ module tafbridge_seq #(
       release_q <= sync1;
     end
 
-  // HOLD AND READY COUNTER
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
-      cnt   <= '0;
-      hold  <= 1'b1;
-      ready <= 1'b0;
-    end else if (release_q) begin
-      if (cnt != CMAX) cnt <= cnt + 1'b1;
-      if (cnt >= CHOLD) hold <= 1'b0;
-      if (cnt >= CREADY) ready <= 1'b1;
-    end
+  // CYCLE COUNT
+  // One bit changes a cycle, so hold and ready decode without glitches from the count itself,
+  // and no flops of their own leak while EN is low.
+  always_ff @(posedge clk_held or negedge en)
+    if (!en) step <= 4'b0000;
+    else if (release_q)
+      case (step)
+        4'b0000: step <= 4'b0001;
+        4'b0001: step <= 4'b0011;
+        4'b0011: step <= 4'b0010;
+        4'b0010: step <= 4'b0110;
+        4'b0110: step <= 4'b0111;
+        4'b0111: step <= 4'b0101;
+        4'b0101: step <= 4'b0100;
+        4'b0100: step <= 4'b1100;
+        4'b1100: step <= 4'b1101;
+        default: step <= step;
+      endcase
 
-  assign hold_b = ~hold;
+  assign hold_b = step[3] | step[2] | step[1];  // two cycles after release
+  assign hold   = ~hold_b;
+  assign ready  = step[3] & step[0];             // nine cycles after release
 
   // CHOPPER CLOCK GATE
   // The latch is transparent while clk is low, so chop only passes whole clock pulses.
   always_latch
     if (!en) gate_q = 1'b0;
-    else if (!clk) gate_q = release_q;
+    else if (!clk_held) gate_q = release_q;
 
-  assign chop   = clk & gate_q;
+  assign chop   = clk_held & gate_q;
   assign chop_b = ~chop;
 
 endmodule

@@ -45,8 +45,6 @@ splitnets -ports
 opt_clean -purge
 read_verilog -lib $bbfile
 hierarchy -check -top $top
-# clk arrives through 1 kOhm with slow edges, so one buffer sharpens it for every flop and the gate.
-iopadmap -bits -inpad sg13g2_buf_4 X:A $top/w:clk
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 select -assert-none {t:$*}

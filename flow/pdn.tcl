@@ -1,0 +1,14 @@
+# GLOBAL CONNECTIONS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# GRID
+# The stock grid's TopMetal straps need a far wider core, so a small Metal4 and Metal5 ring takes
+# the rails instead, and becomes the block's supply pins.
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal4 Metal5}
+add_pdn_ring -grid {grid} -layers {Metal4 Metal5} -widths {1.6} -spacings {0.8} -core_offsets {1.0}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
+add_pdn_connect -grid {grid} -layers {Metal4 Metal5}
