@@ -144,3 +144,11 @@ crossings: deps
 	-/usr/bin/time -f "%U %S" -o build/crossings.time $(CROSS_CMD)
 	$(PYTHON) -m crossings.table $(CROSS_CONFIG) $(CROSS_RUN) --time build/crossings.time \
 		--command "$(CROSS_CMD)" --out doc/crossings.rst
+
+# DATASHEET
+# Reads the runs that make test leaves in build/signoff; DATASHEET_RUN names them in the datasheet.
+DATASHEET_RUN ?= the sign-off runs in build/signoff of commit $(shell git rev-parse --short HEAD)
+
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --name "$(DATASHEET_RUN)"

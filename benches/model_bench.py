@@ -18,7 +18,7 @@ US = 1e-6
 PERIOD = 5e-6         # CLK and chopper period
 T_EN = 5.05e-6        # just after a CLK edge, the wake bench's slow case
 VIN = 10e-3           # bridge input of the wake-up
-T_STOP = 70e-6
+T_STOP = 60e-6         # settled by 46 us at the slowest corner, and two periods read after it
 TOL = 0.01            # settling band, relative to the final value
 START_BAND = 0.05     # bias current against its final value
 

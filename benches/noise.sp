@@ -33,6 +33,11 @@ let sin = onoise_spectrum^2 / ac1.hin^2
 let vn = sqrt(mean(sin)) * 1e9
 echo "vn_nv = $&vn"
 let vn_flat = sqrt(mean(sin))
+* input-referred density in V/rtHz over the band, for the datasheet's plot
+let vn_density = sqrt(sin)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt vn_density
 setplot ac1
 let h200 = hin[50]
 echo "# closed-loop gain at 200 kHz: $&h200"

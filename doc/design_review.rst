@@ -114,8 +114,10 @@ Findings
        0.1 VDDA above VCM, so the top sources never need more than their nominal current. The
        CMFB's steering alone (a sense device a third of its reference) was not enough: three
        seeds at ss_cold held the latched state until the spill devices were added.
-     - wake bench with both outputs held at VDDA, and again at VSS, until EN rises, rows wakeup
-       and function at every corner, with the common mode at the start printed. The offset
+     - wake bench with the outputs held at VDDA (EN just before a CLK edge) and at VSS (EN just
+       after) until EN rises, rows wakeup and function at every corner, with the common mode at
+       the start printed. Each phase ran from both rails until the clean clone of 43d9ee3, with
+       the same settling time within 0.01 ns at every corner. The offset
        bench's operating points, ramped from zero, also pass through this state at every seed.
        Run in CI. (Holding the outputs only until 8 us, as first written, let the disabled
        output stage pull them back to VDDA at tt and cold; the stage is now switched off while
@@ -217,8 +219,13 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.
      - serious
-     - For the sequencer's bench, which is not built yet.
-     - Not run yet (seq_tb and fault_ready_early on the pending list).
+     - benches/seq_tb.sv counts failures in an integer and prints only ``failures = N`` and
+       ``unknown_outputs = N``, with no $error or $fatal. It checks hold and READY at the ports
+       against the literal 4th and 11th rising CLK edges after EN, for EN at 20 phases of CLK,
+       short EN glitches, back-to-back measurements, EN falling mid-measurement and CLK held low.
+     - logic_bench and logic_reset (signoff sim seq_tb: 0 failures, 0 unknown outputs), and the
+       fault ready_early (READY decoded one step early, 2727 failed checks in a copy). A
+       synchronizer one stage short gave 5555 failures in a trial copy. Run in CI.
    * - R18
      - The kit's hv MOS mismatch adds dw and dl per instance, so it is no pure area law.
      - serious
@@ -247,8 +254,10 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
    * - R21
      - About 20 us of the wake-up is sequencer timing that the model and the transistors share.
      - minor
-     - For the model bench, which is not built yet.
-     - Not run yet (model_agreement on the pending list).
+     - The model bench prints settle_err_pct, the error on the settling time counted from the
+       hold's release, beside wake_err_pct.
+     - model bench at every corner. signoff sim at 60 us records: settle_err_pct 1.65% at tt and
+       1.47% at ss_hot, against wake_err_pct 0.74% and 0.73%. Run in CI.
    * - R22
      - A 5% window around n UT ln 8 / R would fail a healthy bias.
      - minor

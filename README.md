@@ -69,14 +69,18 @@ as residual offset, so the clock must be held to 50% within 0.2%.
 | Event | Time |
 |---|---|
 | EN rises | bias, CMFB and VCM enabled at once through their level shifter |
-| second rising CLK edge after EN | sequencer released (5 to 10 us after EN) |
-| next CLK pulse | choppers start, on whole CLK pulses only |
-| 2 cycles after release | hold released |
-| 9 cycles after release | READY rises |
+| 2nd rising CLK edge after EN | sequencer released (5 to 10 us after EN) |
+| 3rd rising CLK edge | choppers start, on whole CLK pulses only |
+| 4th rising CLK edge | hold released |
+| 11th rising CLK edge | READY rises |
 | EN falls | everything off at once, hold closed, READY low; the outputs float |
 
 EN resets the sequencer asynchronously. Only the hold, the chopper clock gate and READY wait for its
-two-flop synchronizer, so the bias starts without waiting for CLK.
+two-flop synchronizer, so the bias starts without waiting for CLK. The sequencer counts the cycles
+after its release in Gray code, so hold and READY decode from one changing bit without glitches, and
+while EN is low it holds its internal clock high, so a disabled IP only leaks. In an RTL simulation
+EN must fall from unknown or high to low to clear the sequencer, as it does when the chip's core
+comes up.
 
 Two rules follow from this, and the user of the IP must keep both:
 
@@ -157,12 +161,15 @@ make layout-png   # writes doc/tafbridge_fs.png from that GDS
 make margins      # stack margins of the first stage on the schematic at the five corners, into doc/
 make crossings    # each block's shortest bench at the crossings of the specified ranges, into doc/
 make montecarlo   # the budget tool's area law against 400 seeds of pair Monte Carlo, into doc/
+make datasheet    # doc/datasheet.md and its plots from the runs that make test left in build/signoff
+bash flow/seq_flow.sh      # the sequencer through the kit's OpenROAD flow, as the seq_flow bench runs it
+bash benches/seq_tb.sh     # the sequencer's self-checking testbench and reset test in Icarus
 ```
 
 The last three run outside CI for their CPU time, and each writes its results into doc/ with the run
 that made them, misses too. Every target installs the Python packages of requirements.txt. The
-project needs ngspice, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` (default
-/opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
+project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts under
+`FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
 prints its duration and CPU time. The run behind the results took 56 min 27 s and 334.6 CPU-minutes
@@ -175,11 +182,13 @@ stands on the pending list.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the parents tafbridge_core and tafbridge |
 | layout/ | the first stage's layout script, our own measurements on its GDS, and its picture |
-| rtl/, synth/ | the sequencer and its Yosys script |
-| benches/ | ngspice decks, one a bench, and the includes they share |
+| rtl/, synth/ | the sequencer, the real-number model and the sequencer's Yosys script |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice decks, one a bench, the includes they share, the model bench and the sequencer's testbenches |
+| tools/ | the datasheet generator and the wake-up plot |
 | meas/ | period averaging, ripple and settling figures from the benches' records |
 | budget/ | the error-budget tool, whose choice of partitioning the netlist and the layout follow, and its Monte Carlo check |
 | crossings/ | the configuration and table generator of `make crossings` |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, the cases they read, and the planted faults |
-| doc/ | the design review table, the design notes and the generated results of the make targets |
+| doc/ | the datasheet, the design review table, the design notes and the generated results of the make targets |
