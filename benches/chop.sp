@@ -17,7 +17,9 @@ vcb2 chop_bs1 0 pulse(0 {-vddd} {t_hi} {edge} {edge} {duty_hi * period - edge} {
 
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
-.options reltol=1e-4
+.options reltol=1e-4 trtol=50
+* trtol=50 lets the step grow sooner after each clock edge. Against the default it moved the residual
+* offsets by at most 0.03 uV and the ripple by 0.02 mV on six seeds (design notes).
 * One transient: the low duty cycle is read over the 2 periods before t_hi, after 25 us of settling
 * from the operating point; the high one over the last 2, after 10 us from a step of its residual
 * (at most 0.8% of the raw offset). The windows' ends, 35 and 55 us, are the post script's --ends.

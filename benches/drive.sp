@@ -20,7 +20,8 @@ cl1 outp 0 10p
 cl2 outn 0 10p
 
 * OPERATING POINT
-* A 30 us pseudo-transient with the supplies ramped over 20 us (optran 0 0 0 10n 30u 20u): Newton
+* A 30 us pseudo-transient with the supplies ramped over 20 us (optran 0 0 0 10n 30u 20u; the offset
+* and gain-match benches stop it 4 us after the ramp, checked on their seeds in the design notes): Newton
 * from zero fails at the cold corners, and ngspice's own fallback can stop short of the settled
 * state. rshunt gives every node 1 pA/V, far below its junction leakage, without which the divider is
 * singular. chgtol and abstol are loosened, and cshunt puts 1 fF on every node (far below the device

@@ -435,3 +435,49 @@ Sequencer flow traps
   judged against the 10 ns bound less the outputs' 1000 ns delay (setup slack -991 ns). They are
   false paths, because those outputs sit at their disabled levels whenever EN moves.
 
+
+Model and transistor wake-up
+----------------------------
+
+The model bench takes G and f_cl from a closed-loop AC run and T_start from a start-up run, and its
+first-order model then settles within 0.5% to 1.3% of the transistors' wake-up at tt, ss_cold and
+ff_hot (signoff sim, 80 us records).
+
+- The transistors settle 0.17 to 0.5 us after the model. Their output leaves zero about 70 ns after
+  the hold's release, and their period-averaged output creeps by about 0.08% late in the record,
+  which the 1% band just sees.
+- The bias start-up was first read as the first crossing of 95% of its final current, which gave
+  about 11 ns, because the start-up branch kicks the current to several times its final value.
+  The bench reads the time after which the current stays within 5%, the start-up bench's own
+  test: 0.44 to 0.53 us.
+- With the sequencer's clock held while EN is low, the model's record stayed at zero at ss_hot and
+  ff_cold: its testbench started EN at 0 with no edge, so the RTL's flops never cleared and hold
+  stayed unknown. Fix: the testbench starts EN unknown and drives it low, as seq_tb does.
+- The transistor wake-up and the model now stop at 60 us, settled by 46 us at the slowest corner,
+  with the final value read over the last two periods: wake_err_pct 0.74% at tt and 0.73% at
+  ss_hot, at 2.6 CPU-minutes a corner.
+
+CI time at the model landing
+----------------------------
+
+The clean-clone run of 5721366 (model, sequencer bench and flow added, wake and supply shortened)
+passed with SIGNOFF PASS on both configurations in 38 min 48 s, but took 279.1 CPU-minutes against
+285.6 before, on an otherwise idle 8-core machine. Summed over the run folders: chop 112 minutes,
+offset 35, wake 32, gain_match 28, model 16, supply 10, the faults 17.
+
+- Cause: the CPU time of one run rises with the number of runs beside it. Six chop runs took 46 s
+  each with three others beside them and 54 to 66 s with eight, so the wake bench's saving was
+  partly taken up by the chop runs that filled its place. Each chop transient spent about 220 time
+  points in the 250 ns after each of its 22 clock edges, with steps down to 3 ps.
+- Fix: trtol=50 in the chop bench. On six seeds (ss_cold 7 and 16, ff_cold 4, ss_hot 10, tt 3,
+  ff_hot 12) the residual offsets moved by at most 0.027 uV and the ripple by at most 0.016 mV
+  against the default, with 30 to 43% less CPU time a run.
+- Not taken: trtol=50 in the wake bench moved the settling time at tt from 36.66 to 31.66 us,
+  one period, because the one-period average grazes the 1% band near 41 us. The wake and model
+  benches keep the default.
+- Fix: the offset and gain-match benches stop the operating-point ramp at 24 us, 4 us after the
+  supplies are up, where the others keep 30 us. One offset run then took 9.8 CPU-seconds against
+  11.6. All 150 offset runs (five corners) and the 60 gain-match runs at ss_cold and ff_cold
+  converged. The common-mode errors agreed within 0.0001 mV, the gains exactly, the offsets within
+  1.7 uV a seed (ss_cold, seed 26, at -775 uV) and the corner sigmas within 0.7 uV (0.15%). The
+  other benches were not checked with the shorter ramp and keep 30 us.
