@@ -152,3 +152,12 @@ DATASHEET_RUN ?= the sign-off runs in build/signoff of commit $(shell git rev-pa
 .PHONY: datasheet
 datasheet: deps
 	$(PYTHON) tools/datasheet.py --name "$(DATASHEET_RUN)"
+
+# LONG MODEL RECORDS
+# Linearity over the input range and the output spectrum, on the model with the tt parameters of the
+# model bench in build/signoff; the spectrum's raw offset is the tt sigma of the offset row.
+MODEL_VOS_UV ?= 460
+
+.PHONY: model-records
+model-records: deps
+	$(PYTHON) tools/model_records.py --vos-uv $(MODEL_VOS_UV) --name "$(DATASHEET_RUN)"

@@ -92,7 +92,8 @@ Findings
        the clock duty range from one transient (design notes, CI time over its aim).
      - CI duration printed by .ci/run and recorded in the README. Run: 23 min 51 s on a clean clone
        (2026-12-25) before the first stage was drawn. With the extracted first stage, the analog
-       configuration and the faults, 56 min 27 s (R16).
+       configuration and the faults, 56 min 27 s, and with the model, the sequencer's bench and
+       flow, 29 min 49 s (R16).
    * - G1
      - Gain follows gm_A / gm_B, which in weak inversion is the ratio of the two tail currents, and
        chopping does not average it. Tails of 40 um2 give about 0.67% of gain sigma, and no row
@@ -212,9 +213,15 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        take up to 100 ns between edges, chop reads two periods at each duty cycle over 55 us, and
        the wake-ups start at 5 us. No row, corner or seed of the lock was cut.
      - CPU time printed by .ci/run. Run on a clean clone of 8e00129: 56 min 27 s and 334.6
-       CPU-minutes on 8 cores, with other simulations running beside it. That is over the 175
-       CPU-minute aim, and on two cores it would pass the 120-minute stop, so R16 stays open (ci_time
-       on the pending list).
+       CPU-minutes with other simulations beside it; of 43d9ee3: 285.6 CPU-minutes. The model
+       landing then ran each wake-up EN phase from one rail (both rails had given the same
+       settling time), stopped the wake, supply and model transients at 70, 65 and 60 us, gave the
+       chop bench trtol=50 and the offset and gain-match ramps a 4 us tail (each checked against
+       the old figures, design notes), and the sequencer stopped clocking while disabled. Run on a
+       clean clone of f9c3d7b, with the model bench and the flow: 29 min 49 s and 208.1
+       CPU-minutes, against the budget of about 200; the 175 aim before the model (about 193
+       without the model bench and the flow) was not reached, so ci_time stays on the pending
+       list with that figure.
    * - R17
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.
@@ -223,9 +230,9 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        ``unknown_outputs = N``, with no $error or $fatal. It checks hold and READY at the ports
        against the literal 4th and 11th rising CLK edges after EN, for EN at 20 phases of CLK,
        short EN glitches, back-to-back measurements, EN falling mid-measurement and CLK held low.
-     - logic_bench and logic_reset (signoff sim seq_tb: 0 failures, 0 unknown outputs), and the
-       fault ready_early (READY decoded one step early, 2727 failed checks in a copy). A
-       synchronizer one stage short gave 5555 failures in a trial copy. Run in CI.
+     - logic_bench and logic_reset (0 failures, 0 unknown outputs) and the fault ready_early
+       (READY decoded one step early), caught, in CI on a clean clone of f9c3d7b. A synchronizer
+       one stage short gave 5555 failures in a trial copy outside CI.
    * - R18
      - The kit's hv MOS mismatch adds dw and dl per instance, so it is no pure area law.
      - serious
@@ -256,8 +263,9 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
      - minor
      - The model bench prints settle_err_pct, the error on the settling time counted from the
        hold's release, beside wake_err_pct.
-     - model bench at every corner. signoff sim at 60 us records: settle_err_pct 1.65% at tt and
-       1.47% at ss_hot, against wake_err_pct 0.74% and 0.73%. Run in CI.
+     - model bench at every corner, run in CI (clean clone of f9c3d7b): wake_err_pct 0.48% to
+       1.19%, settle_err_pct 1.19% to 2.41% (ss_cold), so the analog settling agrees within 2.5%
+       once the shared sequencer timing is left out.
    * - R22
      - A 5% window around n UT ln 8 / R would fail a healthy bias.
      - minor

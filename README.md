@@ -92,18 +92,19 @@ Two rules follow from this, and the user of the IP must keep both:
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 8e00129 on
-2026-12-25, which ran both configurations. In signoff/tafbridge.toml every row simulates the first
-stage as extracted from its GDS (capacitance only), with the other blocks on their schematics and
-20 fF on each net between blocks; that view is named "extracted first stage" below. The corners are
-tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends. Rows with samples use
-fixed mismatch seeds; the value at tt is then the sigma (offset) or the worst seed at tt.
+The figures come from one run of `.ci/run` on a clean clone of commit f9c3d7b on 2026-12-26, which
+ran both configurations and ended SIGNOFF PASS on each. In signoff/tafbridge.toml every transistor
+row simulates the first stage as extracted from its GDS (capacitance only), with the other blocks on
+their schematics and 20 fF on each net between blocks; that view is named "extracted first stage"
+below. The corners are tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends.
+Rows with samples use fixed mismatch seeds. The datasheet (doc/datasheet.md) carries every row with
+its minimum, typical and maximum, written from the same run by `make datasheet`.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 459.6 uV | 459.6 uV | tt, 30 seeds | extracted first stage |
-| residual_offset | -30 to 30 uV | 21.7 uV | 24.8 uV | ss_hot, seed 10 of 20 | extracted first stage |
-| ripple | at most 100 mV | 61.1 mV | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
+| offset_raw_sigma | at most 800 uV | 459.4 uV | 459.4 uV | tt, 30 seeds | extracted first stage |
+| residual_offset | -30 to 30 uV | 21.7 uV | 24.9 uV | ss_hot, seed 10 of 20 | extracted first stage |
+| ripple | at most 100 mV | 61.2 mV | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
 | wakeup | at most 60 us | 36.7 us | 40.2 us | ss_hot | extracted first stage |
 | noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 21.1 nV/rtHz | 26.8 nV/rtHz | ss_hot | extracted first stage |
 | dc_gain | 98.5 to 101.5 | 100.15 | 100.19 | ss_hot | extracted first stage |
@@ -113,40 +114,50 @@ fixed mismatch seeds; the value at tt is then the sigma (offset) or the worst se
 | stability_dm | at least 60 deg | 88.9 deg | 88.7 deg | ff_cold | extracted first stage |
 | stability_cm | at least 45 deg | 57.8 deg | 53.2 deg | ff_hot | extracted first stage |
 | bias_startup | at most 10 us | 1.14 us | 1.35 us | ss_hot | extracted first stage |
-| ripple_stretch (stretch) | at most 40 mV | 61.1 mV, missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
-| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV, missed | 24.8 uV, missed | ss_hot, seed 10 | extracted first stage |
+| model_agreement | at most 10% | 0.74% | 1.19% | ss_cold | model against the extracted first stage |
+| logic_bench | 0 failures | 0 | (no corners) | Icarus | sequencer RTL and model |
+| logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus | sequencer RTL |
+| logic_setup_slack | at least 0 ns | 8.79 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
+| logic_hold_slack | at least 0 ns | 0.119 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
+| logic_route | 0 violations | 0 | - | OpenROAD | routed sequencer |
+| ripple_stretch (stretch) | at most 40 mV | 61.2 mV, missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
+| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV, missed | 24.9 uV, missed | ss_hot, seed 10 | extracted first stage |
 | gain_mismatch (project row) | 98.5 to 101.5 | 98.82 to 100.66 | 98.67 | ss_cold, seed 16 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
 | crossing_dm (project row) | 30 to 100 kHz | 53.0 kHz | 42.1 and 67.9 kHz | ss_hot and ff_cold | extracted first stage |
 | bias_current (project row) | at least 0.95 uA | 2.76 uA | 1.93 uA | ss_cold | extracted first stage |
 | cm_error (project row) | at most 100 mV | 38.4 mV | 50.4 mV | ss_hot, seed 12 of 30 | extracted first stage |
-| idd_off (project row, architecture's budget) | at most 1 uA | 0.059 uA | 1.08 uA, missed (pending) | ff_hot | extracted first stage |
+| idd_off (project row, architecture's budget) | at most 1 uA | 0.010 uA | 0.854 uA | ff_hot | extracted first stage |
+
+The model view is the real-number model (rtl/tafbridge_model.sv) with its parameters taken at each
+corner from block runs on the transistors, compared with a separate transistor wake-up. Its long
+records, linearity over the input range and the output spectrum, are in doc/model_records.rst
+(`make model-records`, run on the model bench's tt parameters from the same run).
 
 signoff/tafbridge_fs.toml judges the drawn block alone: DRC (the kit's KLayout deck) and LVS (Magic
 and Netgen) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds, and three
 project rows measured on the GDS by layout/measure.py are met: every N+ area outside a well lies
 within 16.5 um of a substrate tie (at most 20), the least space beside a wide line is 3.16 um over
-the rule, and the two devices of each pair have their gate centroids 0 um apart. The planted faults
-are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a tenth of
-its area by crossing_dm and stability_cm, and the dead start-up device by bias_startup.
+the rule, and the two devices of each pair have their gate centroids 0 um apart. The four planted
+faults are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a
+tenth of its area by crossing_dm and stability_cm, the dead start-up device by bias_startup, and
+READY one cycle early by logic_bench.
 
-The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The new
+The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The
 bias and CMFB cells alone give 352.2 uV at tt on the schematic (349.6 and 356.7 uV at ss_cold and
 ss_hot, 30 seeds, `signoff sim --schematic`), so the rise comes with the extracted first stage, whose
-eight dummies also change the seeds' draws; which of its terms causes it has not been found. The residual offsets are no longer spread around
-zero (mean 4.1 uV over the 100 runs): a layout asymmetry of the clock coupling remains (design
-notes, drawn first stage).
+eight dummies also change the seeds' draws; which of its terms causes it has not been found. The
+residual offsets are not spread around zero (mean 4.1 uV over the 100 runs):
+a layout asymmetry of the clock coupling remains (design notes, drawn first stage).
 
-Not yet measured, and on the pending list: model_agreement, logic_bench, logic_reset,
-logic_setup_slack, logic_hold_slack and logic_route (the model, the sequencer's bench and its
-place-and-route flow are not built yet). The stretch rows gate nothing. Outside CI, `make crossings`
-(doc/crossings.rst) met every row it ran at five crossings of the specified ranges, `make margins`
-(doc/stack_margins.rst) found no stack margin below zero on the schematic, and `make montecarlo`
-(doc/budget_monte_carlo.rst) found the budget tool's area law within two standard errors at every
-unit count.
+The stretch rows gate nothing. Outside CI, `make crossings` (doc/crossings.rst) met every row it
+ran at five crossings of the specified ranges, `make margins` (doc/stack_margins.rst) found no stack
+margin below zero on the schematic, and `make montecarlo` (doc/budget_monte_carlo.rst) found the
+budget tool's area law within two standard errors at every unit count. These three ran on earlier
+commits with the same analog cells; the sequencer changed since (design notes, disabled current).
 
 ![The drawn first stage: pair rows at the top, the PMOS row on VDDA, the NMOS row at the bottom, spines on the right](doc/tafbridge_fs.png)
 
-![Wake-up at tt: differential output and READY for EN just before and just after a CLK edge, outputs starting at VDDA and at VSS](doc/wake_tt.png)
+![Wake-up at tt: differential output and READY for EN just before a CLK edge (outputs starting at VDDA) and just after (outputs starting at VSS)](doc/wake_tt.png)
 
 doc/wake_tt.png is written by tools/plot_wake.py from the wake bench's records at tt of the same run,
 with the first stage extracted (`make` writes the same plot into build/).
@@ -172,9 +183,9 @@ project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-f
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
-prints its duration and CPU time. The run behind the results took 56 min 27 s and 334.6 CPU-minutes
-on 8 cores, with other simulations running beside it, over the aim of 175 CPU-minutes; ci_time
-stands on the pending list.
+prints its duration and CPU time. The run behind the results took 29 min 49 s and 208.1
+CPU-minutes on 8 cores, against a budget of about 200; ci_time stands on the pending list with that
+figure.
 
 ## Layout of the sources
 

@@ -140,5 +140,5 @@ Items on the project's pending list at the time of writing:
 
 Not run in CI, and recorded elsewhere: the crossings of the specified ranges (make crossings), the
 stack margins on the schematic (make margins) and the budget tool's area law against Monte Carlo
-(make montecarlo), each in its own file under doc/. No long output spectrum or linearity sweep has
-been run on the model yet.
+(make montecarlo), each in its own file under doc/. The model's long records, its linearity over the
+input range and its output spectrum, are in doc/model_records.rst (make model-records).
