@@ -48,6 +48,34 @@ def run_model(sim, record, gain, fcl_hz, vos_v, tstart_s, vin_v, tstop_s):
         raise SystemExit(f"model_records: the model run failed:\n{done.stdout}{done.stderr}")
 
 
+def line_fit(vin, vout):
+    """Least-squares line through the points, each point's error from it, and the largest error in
+    percent of half the output range."""
+    if len(vin) < 3 or len(vin) != len(vout) or np.ptp(vout) == 0:
+        raise ValueError("a line fit needs three or more points with a spread of outputs")
+    slope, intercept = np.polyfit(vin, vout, 1)
+    error = np.asarray(vout) - (slope * np.asarray(vin) + intercept)
+    return slope, intercept, error, np.max(np.abs(error)) / (np.ptp(vout) / 2) * 100
+
+
+def amplitude_spectrum(y, step):
+    """Single-sided amplitude spectrum of a uniformly sampled record, Hann window, mean removed."""
+    y = np.asarray(y, float)
+    if len(y) < 16 or not np.all(np.isfinite(y)):
+        raise ValueError("the record is too short or holds a value that is not finite")
+    window = np.hanning(len(y))
+    return np.fft.rfftfreq(len(y), step), np.abs(np.fft.rfft((y - y.mean()) * window)) * 2 / window.sum()
+
+
+def tone(freq, spectrum, f, bins=3):
+    """Frequency and amplitude of the largest line within a few bins of f."""
+    near = np.abs(freq - f) <= bins * (freq[1] - freq[0])
+    if not near.any():
+        raise ValueError(f"no bins near {f:g} Hz")
+    k = np.argmax(spectrum[near])
+    return float(freq[near][k]), float(spectrum[near][k])
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description="Long records of the real-number model: linearity over the "
                                             "input range and the output spectrum, written into doc/.")
@@ -78,9 +106,7 @@ def main(argv=None):
         rows.append((vin_mv, vout, vout / (vin_mv * 1e-3)))
     vin = np.array([r[0] for r in rows]) * 1e-3
     vout = np.array([r[1] for r in rows])
-    slope, intercept = np.polyfit(vin, vout, 1)
-    error = vout - (slope * vin + intercept)
-    nonlinearity = np.max(np.abs(error)) / (np.ptp(vout) / 2) * 100
+    slope, intercept, error, nonlinearity = line_fit(vin, vout)
     if abs(slope / gain - 1) > 1e-3:
         misses.append(f"fitted gain {slope:.5g} against G = {gain:.5g}")
 
@@ -92,14 +118,8 @@ def main(argv=None):
     keep = t >= SPECTRUM_START
     step = 10e-9
     grid = np.arange(SPECTRUM_START, SPECTRUM_STOP, step)
-    y = np.interp(grid, t[keep], w["vout"][keep])
-    y = y - y.mean()
-    spectrum = np.abs(np.fft.rfft(y * np.hanning(len(y)))) * 2 / (len(y) * 0.5)
-    freq = np.fft.rfftfreq(len(y), step)
-    tones = []
-    for k in (1, 2, 3, 5):
-        near = np.abs(freq - k / PERIOD) < 1 / (SPECTRUM_STOP - SPECTRUM_START) * 3
-        tones.append((k, freq[near][np.argmax(spectrum[near])], spectrum[near].max()))
+    freq, spectrum = amplitude_spectrum(np.interp(grid, t[keep], w["vout"][keep]), step)
+    tones = [(k,) + tone(freq, spectrum, k / PERIOD) for k in (1, 2, 3, 5)]
     triangle_pp = 2 * gain * a.vos_uv * 1e-6 * np.tanh(np.pi * fcl_hz * PERIOD / 2)
     # the square of G Vos at f_ch through the first-order loop
     fundamental_expected = 4 / np.pi * gain * a.vos_uv * 1e-6 / np.hypot(1, 1 / (PERIOD * fcl_hz))
