@@ -481,3 +481,6 @@ offset 35, wake 32, gain_match 28, model 16, supply 10, the faults 17.
   converged. The common-mode errors agreed within 0.0001 mV, the gains exactly, the offsets within
   1.7 uV a seed (ss_cold, seed 26, at -775 uV) and the corner sigmas within 0.7 uV (0.15%). The
   other benches were not checked with the shorter ramp and keep 30 us.
+- Result: clean-clone runs of ``.ci/run`` took 29 min 49 s and 208.1 CPU-minutes at f9c3d7b, and
+  28 min 54 s and 201.9 CPU-minutes at 73a7959, with the same figures, both configurations SIGNOFF
+  PASS. The chop bench's runs summed to 58 minutes against 112 before.

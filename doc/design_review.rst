@@ -93,7 +93,7 @@ Findings
      - CI duration printed by .ci/run and recorded in the README. Run: 23 min 51 s on a clean clone
        (2026-12-25) before the first stage was drawn. With the extracted first stage, the analog
        configuration and the faults, 56 min 27 s, and with the model, the sequencer's bench and
-       flow, 29 min 49 s (R16).
+       flow, 28 min 54 s (R16).
    * - G1
      - Gain follows gm_A / gm_B, which in weak inversion is the ratio of the two tail currents, and
        chopping does not average it. Tails of 40 um2 give about 0.67% of gain sigma, and no row
@@ -219,9 +219,9 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        chop bench trtol=50 and the offset and gain-match ramps a 4 us tail (each checked against
        the old figures, design notes), and the sequencer stopped clocking while disabled. Run on a
        clean clone of f9c3d7b, with the model bench and the flow: 29 min 49 s and 208.1
-       CPU-minutes, against the budget of about 200; the 175 aim before the model (about 193
-       without the model bench and the flow) was not reached, so ci_time stays on the pending
-       list with that figure.
+       CPU-minutes; of 73a7959: 28 min 54 s and 201.9, at the budget of about 200. The 175 aim
+       before the model (about 186 without the model bench and the flow) was not reached, so
+       ci_time stays on the pending list with that figure.
    * - R17
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.

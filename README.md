@@ -92,8 +92,9 @@ Two rules follow from this, and the user of the IP must keep both:
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit f9c3d7b on 2026-12-26, which
-ran both configurations and ended SIGNOFF PASS on each. In signoff/tafbridge.toml every transistor
+The figures come from one run of `.ci/run` on a clean clone of commit 73a7959 on 2026-12-26, which
+ran both configurations and ended SIGNOFF PASS on each (a run of f9c3d7b, with the same benches and
+cells, gave the same figures). In signoff/tafbridge.toml every transistor
 row simulates the first stage as extracted from its GDS (capacitance only), with the other blocks on
 their schematics and 20 fF on each net between blocks; that view is named "extracted first stage"
 below. The corners are tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends.
@@ -183,9 +184,9 @@ project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-f
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
-prints its duration and CPU time. The run behind the results took 29 min 49 s and 208.1
-CPU-minutes on 8 cores, against a budget of about 200; ci_time stands on the pending list with that
-figure.
+prints its duration and CPU time. The run behind the results took 28 min 54 s and 201.9
+CPU-minutes on 8 cores, against a budget of about 200 and an earlier aim of 175; ci_time stands on
+the pending list with that figure.
 
 ## Layout of the sources
 

@@ -82,7 +82,7 @@ up.
 
 ## Electrical characteristics
 
-All figures below come from one run of .ci/run on a clean clone of commit f9c3d7b on 2026-12-26 (29 min 49 s, both configurations SIGNOFF PASS). Min and Max are the least and greatest value over the corners
+All figures below come from one run of .ci/run on a clean clone of commit 73a7959 on 2026-12-26 (28 min 54 s, both configurations SIGNOFF PASS). Min and Max are the least and greatest value over the corners
 and seeds run, and Typ is the value at tt (the median of the tt seeds where a row runs over seeds).
 The corners are tt (3.3 V, 27 C) and ss and ff at -40 C and 125 C, with VDDA and VDDD at their slow
 (3.0 V, 1.08 V) or fast (3.6 V, 1.32 V) ends. Mismatch rows use fixed seeds. The amplifier's rows
@@ -176,7 +176,7 @@ Rows without a value in the run:
 
 Items on the project's pending list at the time of writing:
 
-- `ci_time`: .ci/run on a clean clone of f9c3d7b took 29 min 49 s and 208.1 CPU-minutes on an otherwise idle 8-core machine, with the model bench (about 14) and the sequencer's flow (about 1.5) in it, against the budget of about 200 and the aim of 175 before the model; best figure after three recorded attempts (design notes: CI time at the drawn first stage, wake bench cost, CI time at the model landing)
+- `ci_time`: .ci/run on a clean clone of 73a7959 took 28 min 54 s and 201.9 CPU-minutes on an otherwise idle 8-core machine (f9c3d7b: 29 min 49 s, 208.1), with the model bench (about 14) and the sequencer's flow (about 1.5) in it: at the budget of about 200, but over the aim of 175 set before the model; best figure after three recorded attempts (design notes: CI time at the drawn first stage, wake bench cost, CI time at the model landing)
 
 Not run in CI, and recorded elsewhere: the crossings of the specified ranges (make crossings), the
 stack margins on the schematic (make margins) and the budget tool's area law against Monte Carlo
