@@ -17,7 +17,7 @@ from meas.wave import read_wave  # noqa: E402
 US = 1e-6
 PERIOD = 5e-6         # CLK and chopper period
 T_EN = 5.05e-6        # just after a CLK edge, the wake bench's slow case
-VIN = 10e-3           # bridge input of the wake-up
+VIN = 10e-3           # bridge input of the wake-up, the vid of benches/wake_circuit.sp
 T_STOP = 60e-6         # settled by 46 us at the slowest corner, and two periods read after it
 TOL = 0.01            # settling band, relative to the final value
 START_BAND = 0.05     # bias current against its final value
@@ -118,7 +118,7 @@ wrdata model_start.txt vr en
 .end
 """
 
-# The wake bench's first case with EN at 5.05 us, and the hold net kept for the release time
+# The wake bench's circuit with EN at 5.05 us, and the hold net kept for the release time
 WAKE_DECK = """\
 tafbridge model agreement, transistor wake-up with the sequencer, EN just after a CLK edge
 .include "@HEADER@"
@@ -128,33 +128,8 @@ tafbridge model agreement, transistor wake-up with the sequencer, EN just after 
 .include "@ROOT@/benches/bridge.sp"
 .param ten=@TEN@ vic={vdd} period=@PERIOD@ edge=5n
 
-* SUPPLIES AND BRIDGE
-vdd vdda 0 {vdd}
-vdi vddd 0 {vddd}
-vbr vbr 0 {vdd}
-xbr vbr inp inn 0 bench_bridge vid=@VIN@ vexc={vdd}
+.include "@ROOT@/benches/wake_circuit.sp"
 
-* EN AND CLK, CLK rising at every multiple of the period
-ven en_s 0 pulse(0 {vddd} {ten} {edge} {edge} 1 2)
-vclk clk_s 0 pulse(0 {vddd} 0 {edge} {edge} {period / 2 - edge} {period})
-rsen en_s en 1k
-rsclk clk_s clk 1k
-cpen en 0 1p
-cpclk clk 0 1p
-
-cl1 outp 0 10p
-cl2 outn 0 10p
-cready ready 0 10f
-xdut inp inn outp outn en clk ready vdda vddd 0 tafbridge
-
-* OUTPUTS held at vic until EN rises
-vpre pre 0 {vic}
-vpctl pctl 0 pwl(0 1 {ten} 1 {ten + 20n} 0)
-spre1 outp pre pctl 0 swpre
-spre2 outn pre pctl 0 swpre
-.model swpre sw vt=0.5 vh=0.1 ron=1k roff=1e12
-
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 klu rshunt=1e12 cshunt=1e-15
 .control
 set wr_singlescale
 set wr_vecnames
@@ -366,7 +341,7 @@ def model_times(runner, gain, f_cl, vos, t_start):
 
 
 def transistor_times(runner, decks):
-    runner.ngspice("model_wake", fill(WAKE_DECK, ten=T_EN, period=PERIOD, vin=VIN, tstop=T_STOP, **decks))
+    runner.ngspice("model_wake", fill(WAKE_DECK, ten=T_EN, period=PERIOD, tstop=T_STOP, **decks))
     t, w = read_wave(runner.folder / "model_wake.txt", ["vout", "en", "hold"], window=(0, T_STOP))
     t_en = rising_edge(t, w["en"], "EN of the wake-up")
     t_release = hold_release(t, w["hold"], t_en)
