@@ -25,7 +25,7 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 * (at most 0.8% of the raw offset). The windows' ends, 35 and 55 us, are the post script's --ends.
 * Between clock edges the output is a straight ramp, so the step is let grow to 100 ns there.
 .control
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

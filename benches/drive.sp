@@ -20,10 +20,11 @@ cl1 outp 0 10p
 cl2 outn 0 10p
 
 * OPERATING POINT
-* A 30 us pseudo-transient with the supplies ramped over 20 us (optran 0 0 0 10n 30u 20u; the offset
-* and gain-match benches stop it 4 us after the ramp, checked on their seeds in the design notes): Newton
-* from zero fails at the cold corners, and ngspice's own fallback can stop short of the settled
-* state. rshunt gives every node 1 pA/V, far below its junction leakage, without which the divider is
+* optran 0 1 0 10n 30u 20u: dynamic gmin stepping, then, only if that fails, a 30 us pseudo-transient
+* with the supplies ramped over 20 us. Direct Newton from zero is skipped: at the cold corners it
+* reached states far from the working one (design notes). Gmin stepping found every operating point of
+* a whole run, and the figures matched those of the ramp within its own settling (design notes).
+* rshunt gives every node 1 pA/V, far below its junction leakage, without which the divider is
 * singular. chgtol and abstol are loosened, and cshunt puts 1 fF on every node (far below the device
 * capacitance there), because the ramp's first steps otherwise stall on some seeds. A bench that
 * needs other options sets them after this file, and ngspice takes the last value given.

@@ -14,7 +14,7 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 
 .options reltol=1e-4
 .control
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -31,7 +31,7 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 * ff_cold (seed 1, every node NaN; design notes).
 .options reltol=1e-4 abstol=1e-12 chgtol=1e-14
 .control
-optran 0 0 0 10n 24u 20u
+optran 0 1 0 10n 30u 20u
 save outp outn inp inn
 * four intervals of tstep = 40 us and 1 us
 tran 500n 161u

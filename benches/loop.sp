@@ -19,7 +19,7 @@ vtn outn_s outn dc 0 ac 0
 itn 0 outn_s dc 0 ac 0
 
 .control
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 op
 
 * DIFFERENTIAL LOOP, the two sides driven in antiphase

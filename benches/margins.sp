@@ -13,7 +13,7 @@ vcb chop_bs 0 {vddd}
 xdut inp inn outp outn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core_open
 
 .control
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 op
 
 * VDS MINUS VDSSAT, mV, worse side

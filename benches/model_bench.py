@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save outp outn inp inn
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 op
 let vout0 = v(outp) - v(outn)
 let vin0 = v(inp) - v(inn)

@@ -24,7 +24,7 @@ xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge
 * KLU gives wrong .noise results, so this bench goes back to the default sparse solver.
 .options sparse
 .control
-optran 0 0 0 10n 30u 20u
+optran 0 1 0 10n 30u 20u
 ac lin 101 150k 250k
 let hin = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 noise v(outp, outn) vsig lin 101 150k 250k

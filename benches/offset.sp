@@ -14,7 +14,7 @@ vcb chop_bs 0 {vddd}
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
 .control
-optran 0 0 0 10n 24u 20u
+optran 0 1 0 10n 30u 20u
 op
 let vos = ((v(outp) - v(outn)) / 100 - (v(inp) - v(inn))) * 1e6
 echo "vos_uv = $&vos"

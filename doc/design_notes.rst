@@ -484,3 +484,29 @@ offset 35, wake 32, gain_match 28, model 16, supply 10, the faults 17.
 - Result: clean-clone runs of ``.ci/run`` took 29 min 49 s and 208.1 CPU-minutes at f9c3d7b, and
   28 min 54 s and 201.9 CPU-minutes at 73a7959, with the same figures, both configurations SIGNOFF
   PASS. The chop bench's runs summed to 58 minutes against 112 before.
+
+Operating points by gmin stepping
+---------------------------------
+
+After the model landing, clean-clone runs of ``.ci/run`` took 202 to 231 CPU-minutes with the same
+benches (201.9 at 73a7959, 202.3 at ad22200, 230.7 at 24c727a), over the budget of about 200 and
+the aim of 175. Summed over the run folders of the 24c727a run: chop 61.6 minutes, offset 32.6,
+wake 30.1, gain_match 29.3, model 17.1, supply 10.9, the faults 11.3.
+
+- Cause: the operating-point ramp steps at a fixed 10 ns, so every offset, chop, gain-match, gain,
+  loop and noise run spent about 2,400 to 3,000 steps in it. With ngspice's rusage at tt on an idle
+  machine, a chop run took 21.7 CPU-seconds, 9.5 of them in the ramp; an offset run at ff_cold took
+  8.4 seconds, almost all in the ramp. Its time grew linearly with the ramp's length (13.3 s for
+  48 us), so the steps never grew.
+- Fix: ``optran 0 1 0 10n 30u 20u`` in every bench that includes the drive file, and in the model
+  bench's AC deck: dynamic gmin stepping, with the ramp only if that fails, and no direct Newton from
+  zero (the cause of the wrong states under "Operating points at the cold corners"). An offset run
+  took 1.7 to 2.3 CPU-seconds on six seeds at tt, ss_cold and ff_cold.
+- Check (signoff sim of the offset, chop, gain-match, gain, loop and noise benches at their rows'
+  corners and seeds, extracted first stage, against the clean-clone run of 24c727a): gmin stepping
+  found all 355 operating points and the ramp never ran. Residual offsets moved by at most
+  0.0004 uV, the ripple by 0.008 mV, the gains by 2e-5, the common-mode errors by 0.0001 mV, the
+  loop and noise figures not at all. The offsets moved by up to 2.1 uV a seed (ss_cold, seed 26:
+  -775.2 uV with the 24 us ramp, -777.3 uV with gmin stepping), and a 100 us ramp on that seed gave
+  -777.3 uV: the 24 us ramp had stopped short, and gmin stepping gives the settled point. The corner
+  sigmas moved by at most 0.9 uV. Those benches' run folders summed to 63 minutes against 145.
