@@ -504,7 +504,7 @@ wake 30.1, gain_match 29.3, model 17.1, supply 10.9, the faults 11.3.
   took 1.7 to 2.3 CPU-seconds on six seeds at tt, ss_cold and ff_cold.
 - Check (signoff sim of the offset, chop, gain-match, gain, loop and noise benches at their rows'
   corners and seeds, extracted first stage, against the clean-clone run of 24c727a): gmin stepping
-  found all 355 operating points and the ramp never ran. Residual offsets moved by at most
+  found the operating points of all 355 runs and the ramp never ran. Residual offsets moved by at most
   0.0004 uV, the ripple by 0.008 mV, the gains by 2e-5, the common-mode errors by 0.0001 mV, the
   loop and noise figures not at all. The offsets moved by up to 2.1 uV a seed (ss_cold, seed 26:
   -775.2 uV with the 24 us ramp, -777.3 uV with gmin stepping), and a 100 us ramp on that seed gave
