@@ -510,3 +510,13 @@ wake 30.1, gain_match 29.3, model 17.1, supply 10.9, the faults 11.3.
   -775.2 uV with the 24 us ramp, -777.3 uV with gmin stepping), and a 100 us ramp on that seed gave
   -777.3 uV: the 24 us ramp had stopped short, and gmin stepping gives the settled point. The corner
   sigmas moved by at most 0.9 uV. Those benches' run folders summed to 63 minutes against 145.
+- Side effect: with the Miller capacitor at a tenth (planted fault), the faulted loop now has its DC
+  point at every corner, and the loop bench prints its figures where it printed none at tt, ss_cold
+  and ff_cold: both Miller faults are caught at all five corners (crossing_dm 399 to 633 kHz,
+  stability_cm -41 to -29 deg).
+- The model bench's Vos, the corner's offset without mismatch, reads 5e-9 to 2.4e-8 uV where the
+  ramp had left 0.0002 to 0.01 uV: with no mismatch the circuit is symmetric.
+- Result: the clean-clone run of ``.ci/run`` at 6b31a73 took 16 min 37 s and 115.8 CPU-minutes
+  (230.7 at 24c727a), both configurations SIGNOFF PASS, every figure as before within the amounts
+  above. Summed over its run folders: chop 38.5 minutes, wake 26.0, model 11.3, supply 8.8,
+  gain_match 8.8, offset 7.3, gain 4.7, the faults 1.7.

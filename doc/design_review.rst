@@ -203,7 +203,10 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        81.5 kHz). With the R11 cells the stronger CM loop goes unstable with the fault: in CI
        (clean clone of 8e00129) both faults are caught at ss_hot and ff_hot (pm_cm -26 and -36 deg
        in a run on those cells), while at tt, ss_cold and ff_cold the faulted operating point ends
-       away from equilibrium and the loop bench prints no figure.
+       away from equilibrium and the loop bench prints no figure. Since the operating points come
+       from gmin stepping (design notes), the faulted loop has its DC point at every corner: in CI
+       on a clean clone of 6b31a73 both faults are caught at all five corners (crossing_dm 399 to
+       633 kHz, stability_cm -41 to -29 deg).
    * - R16
      - CI used 198 CPU-minutes before the drawn block, the faults and the model were added.
      - serious
@@ -220,8 +223,10 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
        the old figures, design notes), and the sequencer stopped clocking while disabled. Run on a
        clean clone of f9c3d7b, with the model bench and the flow: 29 min 49 s and 208.1
        CPU-minutes; of 73a7959: 28 min 54 s and 201.9, at the budget of about 200. The 175 aim
-       before the model (about 186 without the model bench and the flow) was not reached, so
-       ci_time stays on the pending list with that figure.
+       before the model (about 186 without the model bench and the flow) was not reached then.
+       The operating points now come from gmin stepping, with the ramp only as a fallback (the same
+       figures; design notes, operating points by gmin stepping): run on a clean clone of 6b31a73,
+       16 min 37 s and 115.8 CPU-minutes, and ci_time left the pending list.
    * - R17
      - A SystemVerilog bench that reports with $error would void its own run, and one timed from
        the internal release misses a synchronizer slip.

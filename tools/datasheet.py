@@ -18,10 +18,12 @@ from meas.metrics import sliding_average  # noqa: E402
 from meas.wave import read_wave  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-MODEL_FIGURES = [("gain", "G", "V/V", 3), ("f_cl_khz", "f_cl", "kHz", 1), ("vos_uv", "Vos", "uV", 4),
-                 ("t_start_us", "T_start", "us", 3), ("t_model_us", "wake-up, model", "us", 2),
-                 ("t_transistor_us", "wake-up, transistors", "us", 2), ("wake_err_pct", "error", "%", 2),
-                 ("settle_err_pct", "error from release", "%", 2)]
+# Each figure with its format; Vos, the corner's systematic offset, is far below 1 uV, so it is given
+# to two significant digits.
+MODEL_FIGURES = [("gain", "G", "V/V", ".3f"), ("f_cl_khz", "f_cl", "kHz", ".1f"), ("vos_uv", "Vos", "uV", ".2g"),
+                 ("t_start_us", "T_start", "us", ".3f"), ("t_model_us", "wake-up, model", "us", ".2f"),
+                 ("t_transistor_us", "wake-up, transistors", "us", ".2f"), ("wake_err_pct", "error", "%", ".2f"),
+                 ("settle_err_pct", "error from release", "%", ".2f")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # VIEWS
@@ -143,8 +145,8 @@ def model_table(run):
                 if m:
                     figures[m.group(1)] = float(m.group(2))
         cells = []
-        for key, _, _, digits in MODEL_FIGURES:
-            cells.append(f"{figures[key]:.{digits}f}" if key in figures else "not run")
+        for key, _, _, form in MODEL_FIGURES:
+            cells.append(format(figures[key], form) if key in figures else "not run")
         found += key in figures
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     if not found:

@@ -92,9 +92,8 @@ Two rules follow from this, and the user of the IP must keep both:
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 73a7959 on 2026-12-26, which
-ran both configurations and ended SIGNOFF PASS on each (a run of f9c3d7b, with the same benches and
-cells, gave the same figures). In signoff/tafbridge.toml every transistor
+The figures come from one run of `.ci/run` on a clean clone of commit 6b31a73 on 2026-12-26, which
+ran both configurations and ended SIGNOFF PASS on each (16 min 37 s, 115.8 CPU-minutes). In signoff/tafbridge.toml every transistor
 row simulates the first stage as extracted from its GDS (capacitance only), with the other blocks on
 their schematics and 20 fF on each net between blocks; that view is named "extracted first stage"
 below. The corners are tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends.
@@ -103,7 +102,7 @@ its minimum, typical and maximum, written from the same run by `make datasheet`.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 459.4 uV | 459.4 uV | tt, 30 seeds | extracted first stage |
+| offset_raw_sigma | at most 800 uV | 459.6 uV | 459.6 uV | tt, 30 seeds | extracted first stage |
 | residual_offset | -30 to 30 uV | 21.7 uV | 24.9 uV | ss_hot, seed 10 of 20 | extracted first stage |
 | ripple | at most 100 mV | 61.2 mV | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
 | wakeup | at most 60 us | 36.7 us | 40.2 us | ss_hot | extracted first stage |
@@ -140,8 +139,8 @@ project rows measured on the GDS by layout/measure.py are met: every N+ area out
 within 16.5 um of a substrate tie (at most 20), the least space beside a wide line is 3.16 um over
 the rule, and the two devices of each pair have their gate centroids 0 um apart. The four planted
 faults are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a
-tenth of its area by crossing_dm and stability_cm, the dead start-up device by bias_startup, and
-READY one cycle early by logic_bench.
+tenth of its area by crossing_dm and stability_cm (at all five corners: 399 to 633 kHz, and -41 to
+-29 deg), the dead start-up device by bias_startup, and READY one cycle early by logic_bench.
 
 The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The
 bias and CMFB cells alone give 352.2 uV at tt on the schematic (349.6 and 356.7 uV at ss_cold and
@@ -184,9 +183,8 @@ project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-f
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
-prints its duration and CPU time. The run behind the results took 28 min 54 s and 201.9
-CPU-minutes on 8 cores, against a budget of about 200 and an earlier aim of 175; ci_time stands on
-the pending list with that figure.
+prints its duration and CPU time. The run behind the results took 16 min 37 s and 115.8
+CPU-minutes on 8 cores, against a budget of about 200 and an aim of 175.
 
 ## Layout of the sources
 

@@ -82,7 +82,7 @@ up.
 
 ## Electrical characteristics
 
-All figures below come from one run of .ci/run on a clean clone of commit 73a7959 on 2026-12-26 (28 min 54 s, both configurations SIGNOFF PASS). Min and Max are the least and greatest value over the corners
+All figures below come from the clean-clone run of .ci/run at commit 6b31a73 on 2026-12-26 (16 min 37 s, 115.8 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
 and seeds run, and Typ is the value at tt (the median of the tt seeds where a row runs over seeds).
 The corners are tt (3.3 V, 27 C) and ss and ff at -40 C and 125 C, with VDDA and VDDD at their slow
 (3.0 V, 1.08 V) or fast (3.6 V, 1.32 V) ends. Mismatch rows use fixed seeds. The amplifier's rows
@@ -93,7 +93,7 @@ analysis. Rows named as stretch gate nothing.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 454.2 | 459.4 | 459.4 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
+| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 454.2 | 459.6 | 459.6 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
 | chopped residual input offset, averaged over whole chopper periods, worst seed (`residual_offset`) | at least -30, at most 30 | -20.68 | 4.819 | 24.85 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
 | output chopper ripple, peak to peak, worst seed (`ripple`) | at most 100 | 1.251 | 24.72 | 74.73 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
 | enable to period-averaged output within 1% of final, bridge at 10 mV, whole circuit with sequencer (`wakeup`) | at most 60 | 33.74 | 36.66 | 40.17 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
@@ -126,7 +126,7 @@ deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below ju
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 459.4 | 459.4 | 459.4 | uV | tt; 30 | first stage extracted, alone | met |
+| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 459.6 | 459.6 | 459.6 | uV | tt; 30 | first stage extracted, alone | met |
 | largest distance from any N+ area outside a well to a substrate tie (LU.b), measured by our own script (`latchup_tie_distance`) | at most 20 | 16.52 | 16.52 | 16.52 | um | tt; 1 | drawn GDS | met |
 | least spacing beside wide lines less the rule's (M1.e 0.22, M2 to M5 0.24, 0.6 past 10 um, TopMetal2 5), by our own script (`wide_line_space`) | at least 0 | 3.16 | 3.16 | 3.16 | um | tt; 1 | drawn GDS | met |
 | distance between the gate centroids of the two devices of pair A and of pair B, the worse of the two (`pair_centroids`) | at most 0.1 | 0 | 0 | 0 | um | tt; 1 | drawn GDS | met |
@@ -139,16 +139,17 @@ f_cl around the sequencer's own RTL, with the raw offset Vos chopped into a tria
 corner the model bench takes G, f_cl and Vos from a closed-loop AC run with the choppers static and
 T_start from a start-up run with EN rising, then compares the model's wake-up time with a separate
 transistor wake-up (EN 50 ns after a CLK edge, 10 mV in). Vos is the systematic offset of the corner,
-because the model bench runs without mismatch. The error from release compares the settling time
+because the model bench runs without mismatch; the circuit is then symmetric, and Vos is zero to the
+solver's precision. The error from release compares the settling time
 counted from the hold's release, which leaves out the sequencer timing that both share.
 
 | Corner | G (V/V) | f_cl (kHz) | Vos (uV) | T_start (us) | wake-up, model (us) | wake-up, transistors (us) | error (%) | error from release (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 99.993 | 54.0 | 0.0021 | 0.481 | 36.36 | 36.64 | 0.74 | 1.65 |
-| ss_cold | 99.992 | 44.8 | 0.0102 | 0.533 | 39.01 | 39.48 | 1.19 | 2.41 |
-| ss_hot | 100.011 | 42.8 | 0.0100 | 0.505 | 39.72 | 40.01 | 0.73 | 1.47 |
-| ff_cold | 99.994 | 69.3 | 0.0002 | 0.462 | 33.46 | 33.74 | 0.82 | 2.05 |
-| ff_hot | 99.994 | 66.1 | 0.0002 | 0.437 | 33.96 | 34.13 | 0.48 | 1.19 |
+| tt | 99.993 | 54.0 | 1.5e-08 | 0.481 | 36.36 | 36.64 | 0.74 | 1.65 |
+| ss_cold | 99.992 | 44.8 | -1.8e-08 | 0.533 | 39.01 | 39.48 | 1.19 | 2.41 |
+| ss_hot | 100.011 | 42.8 | -2.4e-08 | 0.505 | 39.72 | 40.01 | 0.73 | 1.47 |
+| ff_cold | 99.994 | 69.3 | -6.1e-09 | 0.462 | 33.46 | 33.74 | 0.82 | 2.05 |
+| ff_hot | 99.994 | 66.1 | -5e-09 | 0.437 | 33.96 | 34.13 | 0.48 | 1.19 |
 
 ## Plots
 
@@ -176,7 +177,7 @@ Rows without a value in the run:
 
 Items on the project's pending list at the time of writing:
 
-- `ci_time`: .ci/run on a clean clone of 73a7959 took 28 min 54 s and 201.9 CPU-minutes on an otherwise idle 8-core machine (f9c3d7b: 29 min 49 s, 208.1), with the model bench (about 14) and the sequencer's flow (about 1.5) in it: at the budget of about 200, but over the aim of 175 set before the model; best figure after three recorded attempts (design notes: CI time at the drawn first stage, wake bench cost, CI time at the model landing)
+- none
 
 Not run in CI, and recorded elsewhere: the crossings of the specified ranges (make crossings), the
 stack margins on the schematic (make margins) and the budget tool's area law against Monte Carlo

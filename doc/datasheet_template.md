@@ -106,7 +106,8 @@ f_cl around the sequencer's own RTL, with the raw offset Vos chopped into a tria
 corner the model bench takes G, f_cl and Vos from a closed-loop AC run with the choppers static and
 T_start from a start-up run with EN rising, then compares the model's wake-up time with a separate
 transistor wake-up (EN 50 ns after a CLK edge, 10 mV in). Vos is the systematic offset of the corner,
-because the model bench runs without mismatch. The error from release compares the settling time
+because the model bench runs without mismatch; the circuit is then symmetric, and Vos is zero to the
+solver's precision. The error from release compares the settling time
 counted from the hold's release, which leaves out the sequencer timing that both share.
 
 @MODEL@
