@@ -500,7 +500,8 @@ wake 30.1, gain_match 29.3, model 17.1, supply 10.9, the faults 11.3.
   48 us), so the steps never grew.
 - Fix: ``optran 0 1 0 10n 30u 20u`` in every bench that includes the drive file, and in the model
   bench's AC deck: dynamic gmin stepping, with the ramp only if that fails, and no direct Newton from
-  zero (the cause of the wrong states under "Operating points at the cold corners"). An offset run
+  zero (the cause of the wrong states under "Operating points at the cold corners"). The ramp, now
+  a fallback only, is 30 us in every bench again (the offset and gain-match benches had 24 us). An offset run
   took 1.7 to 2.3 CPU-seconds on six seeds at tt, ss_cold and ff_cold.
 - Check (signoff sim of the offset, chop, gain-match, gain, loop and noise benches at their rows'
   corners and seeds, extracted first stage, against the clean-clone run of 24c727a): gmin stepping

@@ -118,8 +118,9 @@ Findings
      - wake bench with the outputs held at VDDA (EN just before a CLK edge) and at VSS (EN just
        after) until EN rises, rows wakeup and function at every corner, with the common mode at
        the start printed. Each phase ran from both rails until the clean clone of 43d9ee3, with
-       the same settling time within 0.01 ns at every corner. The offset
-       bench's operating points, ramped from zero, also pass through this state at every seed.
+       the same settling time within 0.01 ns at every corner. Until 6b31a73 the offset
+       bench's operating points were ramped from zero and passed through this state at every
+       seed; they now come from gmin stepping and do not.
        Run in CI. (Holding the outputs only until 8 us, as first written, let the disabled
        output stage pull them back to VDDA at tt and cold; the stage is now switched off while
        EN is low.)
