@@ -3,6 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 SEQ := build/seq/tafbridge_seq.spice
+GDS := build/gds/tafbridge_fs.gds
+# KLayout finds the kit's PCells through KLAYOUT_PATH.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 WAKE_RUN := build/signoff/tafbridge.sim.wake/spec/wake/tt
 WAKE_FILES := $(addprefix $(WAKE_RUN)/wake_,before_high.txt after_low.txt)
 
@@ -23,19 +26,16 @@ $(SEQ): rtl/tafbridge_seq.sv synth/tafbridge_seq.tcl
 	yosys -q -c synth/tafbridge_seq.tcl -- rtl/tafbridge_seq.sv $@
 
 # WAKE-UP AT THE TYPICAL CORNER
-wake: $(SEQ) deps
+# Every row simulates the first stage as extracted from its GDS, so the wake-up needs the layout.
+wake: $(SEQ) $(GDS) deps
 	signoff sim signoff/tafbridge.toml wake --corner tt
 	$(PYTHON) -m meas wake $(WAKE_FILES) --period 5e-6 --limit-us 60 --gain 100 --tol 0.01
 
 plot: wake
-	$(PYTHON) tools/plot_wake.py $(WAKE_FILES) -o build/wake_tt.png --title "tafbridge wake-up, schematic, tt"
+	$(PYTHON) tools/plot_wake.py $(WAKE_FILES) -o build/wake_tt.png --title "tafbridge wake-up, extracted first stage, tt"
 	@echo "wrote build/wake_tt.png"
 
 # DRAWN FIRST STAGE
-# KLayout finds the kit's PCells through KLAYOUT_PATH.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-GDS := build/gds/tafbridge_fs.gds
-
 layout: $(GDS)
 $(GDS): layout/tafbridge_fs.py budget/partition.json
 	@mkdir -p $(dir $@)

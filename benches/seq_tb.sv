@@ -3,8 +3,12 @@
 module seq_tb;
 
   localparam real T_CLK = 5000.0;  // ns, 200 kHz
-  localparam integer HOLD_EDGE = 4;  // rising CLK edges after EN
+  localparam integer CHOP_EDGE = 3;  // rising CLK edges after EN
+  localparam integer HOLD_EDGE = 4;
   localparam integer READY_EDGE = 11;
+  localparam integer RESTART_HOLD = 2;  // rising CLK edges after the count restarts
+  localparam integer RESTART_READY = 9;
+  localparam integer MAX_EDGES = 64;
   localparam real GAIN = 100.0;
   localparam real VIN = 0.01;  // V
   localparam integer WINDOW = 500;  // vout samples in one CLK period
@@ -60,12 +64,12 @@ module seq_tb;
 
   // EDGES SINCE EN ROSE
   integer edges = 0;
-  real edge_at[1:READY_EDGE];
+  real edge_at[1:MAX_EDGES];
 
   always @(posedge clk)
     if (en === 1'b1) begin
       edges = edges + 1;
-      if (edges <= READY_EDGE) edge_at[edges] = $realtime;
+      if (edges <= MAX_EDGES) edge_at[edges] = $realtime;
     end
 
   // OUTPUT TRANSITIONS
@@ -122,6 +126,51 @@ module seq_tb;
       chop_changed_at = $realtime;
     end
 
+  // CHOPPER START AND ONE PULSE A CLK PULSE
+  // Each check runs 1 ps after its edge, so CLK, chop and the edge count have all settled. Every CLK
+  // pulse from the 3rd rising edge on, wholly inside EN high, must carry exactly one chop pulse
+  // that rises and falls with CLK; the pulses before it none.
+  integer chop_rises = 0;
+  integer pulse_rises = 0;
+  real clk_rose_at = 0.0, chop_rose_at = 0.0, chop_fell_at = 0.0;
+
+  always @(posedge clk) begin
+    clk_rose_at = $realtime;
+    pulse_rises = 0;
+  end
+
+  always @(posedge chop) begin
+    real rose_at;
+    rose_at = $realtime;
+    #0.001;
+    chop_rose_at = rose_at;
+    chop_rises = chop_rises + 1;
+    pulse_rises = pulse_rises + 1;
+    if (checking) begin
+      if (edges < CHOP_EDGE) fail($sformatf("chop rose after %0d rising CLK edges", edges));
+      if (rose_at != clk_rose_at) fail("chop rose away from a rising CLK edge");
+      if (pulse_rises > 1) fail("two chop pulses in one CLK pulse");
+    end
+  end
+
+  always @(negedge chop) chop_fell_at = $realtime;
+
+  always @(negedge clk) begin
+    real fell_at;
+    fell_at = $realtime;
+    #0.001;
+    if (checking && en === 1'b1 && edges >= 1 && clk_rose_at == edge_at[edges]) begin
+      if (edges < CHOP_EDGE && pulse_rises != 0)
+        fail($sformatf("chop pulse in CLK pulse %0d", edges));
+      if (edges >= CHOP_EDGE) begin
+        if (pulse_rises != 1)
+          fail($sformatf("%0d chop pulses in CLK pulse %0d", pulse_rises, edges));
+        else if (chop_fell_at != fell_at || chop_fell_at - chop_rose_at != T_CLK / 2.0)
+          fail($sformatf("chop pulse of %0.3f ns in CLK pulse %0d", chop_fell_at - chop_rose_at, edges));
+      end
+    end
+  end
+
   // MODEL OUTPUT OVER THE LAST PERIOD
   real vout_samples[0:WINDOW-1];
   integer vout_next = 0;
@@ -151,6 +200,7 @@ module seq_tb;
     edges = 0;
     hold_falls = 0;
     ready_rises = 0;
+    chop_rises = 0;
     model_checked = 1'b0;
     en = 1'b1;
   endtask
@@ -174,6 +224,10 @@ module seq_tb;
   endtask
 
   task automatic check_counts(input integer high_edges);
+    integer chops_expected;
+    chops_expected = (high_edges >= CHOP_EDGE) ? high_edges - CHOP_EDGE + 1 : 0;
+    if (chop_rises != chops_expected)
+      fail($sformatf("%0d chop pulses in %0d CLK edges, expected %0d", chop_rises, high_edges, chops_expected));
     if (high_edges >= HOLD_EDGE) begin
       if (hold_falls != 1) fail($sformatf("hold fell %0d times", hold_falls));
       else if (hold_fell_at != edge_at[HOLD_EDGE]) fail("hold fell away from the 4th edge");
@@ -192,6 +246,43 @@ module seq_tb;
     #2;
     check_fall();
     check_counts(0);
+  endtask
+
+  // COUNT OUTSIDE THE GRAY SEQUENCE
+  // Forced between edges once READY is high. The next rising edge must start the count again, so
+  // hold closes at once and the sequence repeats on the usual edge counts. The port checks pause,
+  // because the edges since EN no longer tell the state.
+  logic [3:0] forced_count;
+  logic [3:0] illegal[6] = '{4'b1000, 4'b1001, 4'b1010, 4'b1011, 4'b1110, 4'b1111};
+
+  task automatic illegal_count(input logic [3:0] value);
+    integer restart;
+    checking = 1'b0;
+    raise_en();
+    wait (edges == READY_EDGE + 1);
+    @(negedge clk);
+    #100;
+    forced_count = value;
+    force dut.step = forced_count;
+    #1 release dut.step;
+    @(posedge clk);
+    #1;
+    restart = edges;
+    hold_falls = 0;
+    ready_rises = 0;
+    if (dut.step !== 4'b0000) fail($sformatf("count %b went to %b, not to the start", value, dut.step));
+    if (hold !== 1'b1 || ready !== 1'b0) fail($sformatf("hold or READY did not restart after count %b", value));
+    wait (edges == restart + RESTART_READY + 1);
+    #1000;
+    if (hold_falls != 1 || hold_fell_at != edge_at[restart+RESTART_HOLD])
+      fail($sformatf("hold did not fall once, 2 edges after count %b restarted", value));
+    if (ready_rises != 1 || ready_rose_at != edge_at[restart+RESTART_READY])
+      fail($sformatf("READY did not rise once, 9 edges after count %b restarted", value));
+    en = 1'b0;
+    #2;
+    check_fall();
+    #(2.0 * T_CLK);
+    checking = 1'b1;
   endtask
 
   // SEQUENCE
@@ -267,12 +358,17 @@ module seq_tb;
     check_counts(13);
     #(2.0 * T_CLK);
 
+    // every count outside the sequence
+    @(posedge clk);
+    #700;
+    foreach (illegal[i]) illegal_count(illegal[i]);
+
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
   end
 
-  // The sequence ends near 2.4 ms. A run that stalls stops here and counts as a failure.
+  // The sequence ends near 2.9 ms. A run that stalls stops here and counts as a failure.
   initial begin
     #10.0e6;
     fail("bench timed out");

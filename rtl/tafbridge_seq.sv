@@ -49,7 +49,8 @@ module tafbridge_seq (
         4'b0101: step <= 4'b0100;
         4'b0100: step <= 4'b1100;
         4'b1100: step <= 4'b1101;
-        default: step <= step;
+        4'b1101: step <= 4'b1101;
+        default: step <= 4'b0000;  // a count outside the sequence starts it again
       endcase
 
   assign hold_b = step[3] | step[2] | step[1];  // two cycles after release
@@ -57,12 +58,14 @@ module tafbridge_seq (
   assign ready  = step[3] & step[0];             // nine cycles after release
 
   // CHOPPER CLOCK GATE
-  // The latch is transparent while clk is low, so chop only passes whole clock pulses.
+  // The latch is transparent while clk is low, so chop only passes whole clock pulses. The AND
+  // gate takes CLK itself, not clk_held: EN falling while CLK is low raises clk_held before the
+  // latch's clear has taken gate_q down, and would pass that race to chop as a runt.
   always_latch
     if (!en) gate_q = 1'b0;
     else if (!clk_held) gate_q = release_q;
 
-  assign chop   = clk_held & gate_q;
+  assign chop   = clk & gate_q;
   assign chop_b = ~chop;
 
 endmodule
