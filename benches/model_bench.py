@@ -11,16 +11,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.metrics import edge_time, period_average, settle_time  # noqa: E402
+from meas.metrics import edge_time, period_average, ripple_pp, settle_time, sliding_average  # noqa: E402
 from meas.wave import read_wave  # noqa: E402
 
 US = 1e-6
 PERIOD = 5e-6         # CLK and chopper period
 T_EN = 5.05e-6        # just after a CLK edge, the wake bench's slow case
 VIN = 10e-3           # bridge input of the wake-up, the vid of benches/wake_circuit.sp
-T_STOP = 60e-6         # settled by 46 us at the slowest corner, and two periods read after it
+T_STOP = 70e-6        # READY rises at 60 us, and two whole periods are read after it
 TOL = 0.01            # settling band, relative to the final value
 START_BAND = 0.05     # bias current against its final value
+FINAL_PERIODS = 2     # whole periods at the record's end that give the final value
+FIT_START = 1.5       # periods from the release that open the time-constant fit
+FIT_END = 0.02        # distance from the final value that closes it
+FIT_POINTS = 20       # fewest record points in the fit
+RIPPLE_PERIODS = 2    # whole periods at the record's end read for the ripple
 
 # Lines of an ngspice log that make its results worthless
 NGSPICE_FAULT = re.compile(
@@ -37,6 +42,16 @@ class BenchError(Exception):
 # DECKS
 # The project's own bench files are included by whole path, because ngspice runs in the run folder.
 
+# The kit draws mismatch in netlist order, so a seed gives the core the wake-up's own draws only
+# behind a sequencer, as in tafbridge. Without it the core's devices drew other values here than in
+# the whole IP (design notes). The sequencer sits in reset with EN and CLK low.
+IP_SUBCKT = """\
+.subckt bench_ip inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda vddd vss
+xseq vss vss en_q en_qb chop chop_b hold hold_b ready vddd vss tafbridge_seq
+xcore inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda vss tafbridge_core
+.ends bench_ip
+"""
+
 AC_DECK = """\
 tafbridge model parameters, closed-loop gain, bandwidth and offset, choppers static
 .include "@HEADER@"
@@ -44,17 +59,20 @@ tafbridge model parameters, closed-loop gain, bandwidth and offset, choppers sta
 .include "@ROOT@/cells/tafbridge_core.spice"
 .include "@ROOT@/benches/bridge.sp"
 .include "@ROOT@/benches/drive.sp"
+.param high=1
+@IP@
+vdi vddd 0 {vddd}
 
 * BRIDGE, balanced, with the differential test signal between it and the inputs
 xbr vbr brp brn 0 bench_bridge vid=0 vexc={vdd}
 vacp inp brp dc 0 ac 0.5
 vacn inn brn dc 0 ac -0.5
 
-* CHOPPER held in its high phase, where the model's chop sign is +1
-vc chop_s 0 {vddd}
-vcb chop_bs 0 0
+* CHOPPER held in its high phase, where the model's chop sign is +1, then in its low phase
+vc chop_s 0 {vddd * high}
+vcb chop_bs 0 {vddd * (1 - high)}
 
-xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
+xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda vddd 0 bench_ip
 
 .control
 set wr_singlescale
@@ -65,13 +83,21 @@ optran 0 1 0 10n 30u 20u
 op
 let vout0 = v(outp) - v(outn)
 let vin0 = v(inp) - v(inn)
-echo "op_vout = $&vout0"
-echo "op_vin = $&vin0"
+echo "op_vout_high = $&vout0"
+echo "op_vin_high = $&vin0"
 ac dec 20 10 10meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let hre = real(h)
 let him = imag(h)
 wrdata model_ac.txt hre him
+
+alterparam high=0
+reset
+op
+let vout0 = v(outp) - v(outn)
+let vin0 = v(inp) - v(inn)
+echo "op_vout_low = $&vout0"
+echo "op_vin_low = $&vin0"
 .endc
 .end
 """
@@ -101,6 +127,8 @@ rscb vddd chop_db 1k
 
 cl1 outp 0 10p
 cl2 outn 0 10p
+* The core alone, without the sequencer ahead of it, so a seed draws other mismatch here than in
+* the wake-up. T_start only places the model's bias start, which comes well before the release.
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
 * The disabled operating point is singular without a leak at every node, as in the start-up bench.
@@ -273,9 +301,104 @@ def settling(t, vout, t_en, t_release):
     return from_en, t_en + from_en - t_release
 
 
+def final_value(t, y):
+    try:
+        return period_average(t, y, PERIOD, t[-1], FINAL_PERIODS)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def settle_tau(t, vout, t_release):
+    """Time constant of the one-period sliding average after the release, from a line fitted to the
+    log of its distance from the final value."""
+    final = final_value(t, vout)
+    if not abs(final) > 0:
+        raise BenchError("the output's final value is zero")
+    try:
+        times, average = sliding_average(t, vout, PERIOD)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    distance = final - average
+
+    # The sliding average of a first-order step is itself exponential once its period lies wholly
+    # after the release. The window opens half a period later still, so a slewing start cannot
+    # enter it, and it closes at FIT_END of the final value, where the creep of about 0.1% late in the
+    # transistors' record, which shifts the final value, is still small against the distance.
+    start = t_release + FIT_START * PERIOD
+    after = times >= start
+    near = np.flatnonzero(after & (np.abs(distance) <= FIT_END * abs(final)))
+    if near.size == 0:
+        raise BenchError(f"the sliding average never comes within {FIT_END:.0%} of its final value")
+    end = times[near[0]]
+    last = t[-1] - FINAL_PERIODS * PERIOD
+    if end > last:
+        raise BenchError(f"the sliding average comes within {FIT_END:.0%} of its final value only at "
+                         f"{end / US:.4g} us, inside the periods that give the final value")
+    window = after & (times < end)
+    points = np.count_nonzero(window)
+    if points < FIT_POINTS:
+        raise BenchError(f"{points} record points between {start / US:.4g} and {end / US:.4g} us, "
+                         f"fewer than {FIT_POINTS} for the time-constant fit")
+    sign = np.sign(final - np.interp(t_release, t, vout))
+    if not np.all(np.sign(distance[window]) == sign):
+        raise BenchError("the sliding average has crossed its final value in the fit window")
+    if np.any(-sign * distance[after & (times <= last)] > FIT_END * abs(final)):
+        raise BenchError(f"the sliding average overshoots its final value by more than {FIT_END:.0%}, "
+                         "so it has no single time constant")
+    slope = np.polyfit(times[window], np.log(np.abs(distance[window])), 1)[0]
+    if not slope < 0:
+        raise BenchError("the sliding average moves away from its final value")
+    return -1 / slope
+
+
+def ready_gain(t, vout, vin, ready, t_en):
+    """Period-averaged output over the period after READY rises, over the input, as the wake bench
+    takes it."""
+    t_ready = edge_time(t, ready, ready.max() / 2, after=t_en)
+    if t_ready is None or not ready.max() > 0:
+        raise BenchError("READY never rises after EN")
+    if t_ready + PERIOD > t[-1]:
+        raise BenchError(f"READY rises at {t_ready / US:.4g} us, less than a period before the record ends")
+    average_in = period_average(t, vin, PERIOD, t_ready + PERIOD)
+    if abs(average_in) < 1e-6:
+        raise BenchError(f"average input {average_in:.3g} V after READY is below 1 uV")
+    return period_average(t, vout, PERIOD, t_ready + PERIOD) / average_in
+
+
+def end_ripple(t, vout):
+    """Peak to peak of the output, worst over the whole periods at the record's end."""
+    try:
+        return ripple_pp(t, vout, PERIOD, t[-1], RIPPLE_PERIODS)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def split_offset(vos_high, vos_low):
+    """Chopped and unchopped parts of the raw offset from its two static chopper phases. The chopped
+    part changes sign with the phase and stands for the model's Vos; the unchopped part does not."""
+    return (vos_high - vos_low) / 2, (vos_high + vos_low) / 2
+
+
+def mismatch_seed(environ, header_text):
+    """The run's mismatch seed, or None in a run without mismatch. signoff sets SIGNOFF_SEED only for
+    a sample, and then gives the header the kit's mismatch libraries; both must agree."""
+    seed = environ.get("SIGNOFF_SEED", "").strip()
+    libraries = re.findall(r"(?im)^\.lib\s+\S+\s+(\w+)", header_text)
+    if not libraries:
+        raise BenchError("the header loads no model library")
+    drawn = [name for name in libraries if name.lower().endswith("_mismatch")]
+    if seed and not any(name.lower().startswith("mos_") for name in drawn):
+        raise BenchError(f"SIGNOFF_SEED is {seed}, but the header loads no MOS mismatch library")
+    if not seed and drawn:
+        raise BenchError(f"no SIGNOFF_SEED, but the header loads {', '.join(drawn)}")
+    if seed and not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED {seed!r} is not a whole number")
+    return int(seed) if seed else None
+
+
 def error_pct(model, transistor):
     if not transistor > 0:
-        raise BenchError(f"transistor time {transistor:.4g} s is not positive")
+        raise BenchError(f"transistor figure {transistor:.4g} is not positive")
     return 100 * abs(model - transistor) / transistor
 
 
@@ -320,32 +443,39 @@ class Runner:
 
 
 def parameters(runner, decks):
-    text = runner.ngspice("model_ac", fill(AC_DECK, **decks))
+    text = runner.ngspice("model_ac", fill(AC_DECK, ip=IP_SUBCKT, **decks))
     gain, f_cl = closed_loop(*read_ac(runner.folder / "model_ac.txt"))
-    vos = log_value(text, "op_vout") / gain - log_value(text, "op_vin")
+    vos_high, vos_low = (log_value(text, f"op_vout_{phase}") / gain - log_value(text, f"op_vin_{phase}")
+                         for phase in ("high", "low"))
 
     runner.ngspice("model_start", fill(START_DECK, **decks))
     t, w = read_wave(runner.folder / "model_start.txt", ["vr", "en"])
-    return gain, f_cl, vos, bias_start(t, w["vr"], w["en"])
+    return gain, f_cl, *split_offset(vos_high, vos_low), bias_start(t, w["vr"], w["en"])
 
 
-def model_times(runner, gain, f_cl, vos, t_start):
+def wake_figures(t, w, t_en, t_release):
+    from_en, from_release = settling(t, w["vout"], t_en, t_release)
+    return {"en": t_en, "release": t_release, "from_en": from_en, "from_release": from_release,
+            "tau": settle_tau(t, w["vout"], t_release), "ripple": end_ripple(t, w["vout"])}
+
+
+def model_run(runner, gain, f_cl, vos, t_start):
     record = runner.folder / "model_record.txt"
     record.unlink(missing_ok=True)
     runner.icarus({"gain": gain, "fcl_hz": f_cl, "vos_v": vos, "tstart_s": t_start, "ten_s": T_EN,
                    "vin_v": VIN, "tstop_s": T_STOP}, record)
     t, w = read_wave(record, ["vout", "en"], window=(0, T_STOP))
     t_en = rising_edge(t, w["en"], "EN of the model")
-    t_release = model_release(t, w["vout"], t_en)
-    return t_en, t_release, *settling(t, w["vout"], t_en, t_release)
+    return wake_figures(t, w, t_en, model_release(t, w["vout"], t_en))
 
 
-def transistor_times(runner, decks):
+def transistor_run(runner, decks):
     runner.ngspice("model_wake", fill(WAKE_DECK, ten=T_EN, period=PERIOD, tstop=T_STOP, **decks))
-    t, w = read_wave(runner.folder / "model_wake.txt", ["vout", "en", "hold"], window=(0, T_STOP))
+    t, w = read_wave(runner.folder / "model_wake.txt", ["vout", "vin", "ready", "en", "hold"], window=(0, T_STOP))
     t_en = rising_edge(t, w["en"], "EN of the wake-up")
-    t_release = hold_release(t, w["hold"], t_en)
-    return t_en, t_release, *settling(t, w["vout"], t_en, t_release)
+    figures = wake_figures(t, w, t_en, hold_release(t, w["hold"], t_en))
+    figures["ready_gain"] = ready_gain(t, w["vout"], w["vin"], w["ready"], t_en)
+    return figures
 
 
 def main():
@@ -358,27 +488,38 @@ def main():
         return 1
     runner = Runner(folder)
     try:
-        gain, f_cl, vos, t_start = parameters(runner, decks)
-        print(f"# corner {os.environ.get('SIGNOFF_CORNER', '?')}: gain {gain:.5g}, f_cl {f_cl / 1e3:.5g} kHz, "
-              f"vos {vos / US:.4g} uV, bias start {t_start / US:.4g} us")
+        seed = mismatch_seed(os.environ, decks["header"].read_text())
+        gain, f_cl, vos, vos_unchopped, t_start = parameters(runner, decks)
+        print(f"# corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+              f"{'no mismatch' if seed is None else f'mismatch seed {seed}'}: gain {gain:.5g}, "
+              f"f_cl {f_cl / 1e3:.5g} kHz, vos {vos / US:.4g} uV chopped and {vos_unchopped / US:.4g} uV "
+              f"unchopped, bias start {t_start / US:.4g} us")
 
-        model = model_times(runner, gain, f_cl, vos, t_start)
-        transistor = transistor_times(runner, decks)
-        for name, (t_en, t_release, from_en, from_release) in (("model", model), ("transistors", transistor)):
-            print(f"# {name}: EN {t_en / US:.4f} us, hold released {t_release / US:.4f} us, "
-                  f"settled {from_en / US:.4f} us from EN, {from_release / US:.4f} us from the release")
+        model = model_run(runner, gain, f_cl, vos, t_start)
+        transistor = transistor_run(runner, decks)
+        for name, run in (("model", model), ("transistors", transistor)):
+            print(f"# {name}: EN {run['en'] / US:.4f} us, hold released {run['release'] / US:.4f} us, "
+                  f"settled {run['from_en'] / US:.4f} us from EN, {run['from_release'] / US:.4f} us from "
+                  f"the release, tau {run['tau'] / US:.4f} us, ripple {run['ripple'] * 1e3:.4f} mV")
 
-        wake_err = error_pct(model[2], transistor[2])
-        settle_err = error_pct(model[3], transistor[3])
+        figures = {"wake_err_pct": error_pct(model["from_en"], transistor["from_en"]),
+                   "settle_err_pct": error_pct(model["from_release"], transistor["from_release"]),
+                   "tau_err_pct": error_pct(model["tau"], transistor["tau"]),
+                   "gain": gain, "f_cl_khz": f_cl / 1e3, "vos_uv": vos / US, "vos_unchopped_uv": vos_unchopped / US,
+                   "t_start_us": t_start / US, "t_model_us": model["from_en"] / US,
+                   "t_transistor_us": transistor["from_en"] / US, "tau_model_us": model["tau"] / US,
+                   "tau_transistor_us": transistor["tau"] / US, "ripple_transistor_mv": transistor["ripple"] * 1e3}
+
+        # Without mismatch the model has no ripple and the transistors' gain is the wake bench's.
+        if seed is not None:
+            figures.update({"ready_gain_mm": transistor["ready_gain"], "ripple_model_mv": model["ripple"] * 1e3,
+                            "ripple_err_pct": error_pct(model["ripple"], transistor["ripple"])})
     except (BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print("# cpu s: " + ", ".join(f"{step} {seconds:.1f}" for step, seconds in runner.cpu.items())
           + f", total {sum(runner.cpu.values()):.1f}")
-    figures = {"wake_err_pct": wake_err, "settle_err_pct": settle_err, "gain": gain, "f_cl_khz": f_cl / 1e3,
-               "vos_uv": vos / US, "t_start_us": t_start / US, "t_model_us": model[2] / US,
-               "t_transistor_us": transistor[2] / US}
     if not all(map(math.isfinite, figures.values())):
         print("error: a figure is not finite", file=sys.stderr)
         return 1

@@ -521,3 +521,51 @@ wake 30.1, gain_match 29.3, model 17.1, supply 10.9, the faults 11.3.
   (230.7 at 24c727a), both configurations SIGNOFF PASS, every figure as before within the amounts
   above. Summed over its run folders: chop 38.5 minutes, wake 26.0, model 11.3, supply 8.8,
   gain_match 8.8, offset 7.3, gain 4.7, the faults 1.7.
+
+Chopper start not checked by the sequencer bench (R31)
+-------------------------------------------------------
+
+seq_tb checked hold and READY against literal CLK edge counts, but never when the choppers start.
+On the bench of b2d9bc0 a clock-gate latch made transparent while CLK is high (chop starting on the
+2nd rising edge) and a gate fed from hold_b (chop starting on the 5th) both gave failures = 0.
+
+- Fix: the bench checks chop's first rise on the 3rd rising CLK edge after EN, exactly one chop
+  pulse rising and falling with CLK in every CLK pulse after it, none before, and the count of chop
+  pulses of each measurement, at every EN phase it runs. The two mutations, planted as the faults
+  gate_latch_high and chop_from_hold, give 84 failures each; READY one cycle early gives 2733.
+- A count outside the Gray sequence (1000, say) held its value until EN toggled: the old RTL gives
+  24 failures on the bench's new case, which forces each of the six illegal counts between edges.
+  Fix: every illegal count returns to 0000 on the next edge, and 1101 holds itself, so the legal
+  final count is kept. The sequence then repeats from the release: the hold opens two edges later
+  and READY rises nine edges later.
+
+Model agreement by time constant and ripple (R32, R35)
+------------------------------------------------------
+
+The row model_agreement compares the settling times from EN of the model and the transistors. About
+20 us of each is the sequencer's count, which both share exactly, and a time read from the 1% band
+moves by whole periods. With f_cl 30% high the row still passed at tt, ff_cold and ff_hot, and with
+f_cl 20% low at all five corners (model bench, extracted first stage, 70 us records). Without
+mismatch the raw offset is zero, so the model's ripple term and the chopping of an offset in the
+whole circuit were never exercised.
+
+- Fix: the model bench fits the time constant of the one-period average after the hold's release,
+  for the model and for the transistors, from 1.5 periods after the release down to 2% of the final
+  value. model_tau holds the two within 5%. It read 1.1 to 2.8% at the five corners, and 21 to 25%
+  with f_cl 30% high or 20% low.
+- Fix: with a mismatch seed (tt, seeds 1 and 2), the bench takes the chopped offset, half the
+  difference of the two static chopper phases, from its operating-point run and runs the model with
+  it. model_ripple compares the ripple at the record's end with the transistors' (2.7 and 0.7%),
+  and model_ready_gain reads the whole circuit's READY gain (100.36 on both). The wake-up runs to
+  70 us, two periods past READY. The fault chop_cut (the core's chop inputs tied to the rails) gave
+  ripple errors of 3e5 and 8.5e5 % and READY gains of 102.64 and 94.80.
+- Cause of a wrong offset: the kit draws mismatch in netlist order. The operating-point deck held the
+  core alone while the wake-up has the sequencer ahead of it, so one seed gave the core other draws
+  in the two decks. Fix: an idle sequencer is placed ahead of the core, as in tafbridge. The delvto
+  of nine devices then agreed exactly, and with the choppers cut the READY gain moved by the
+  predicted offset within 1.3%. The start-up deck keeps the core alone, because the sequencer
+  nearly tripled its CPU time, and its T_start only places the bias start well before the release.
+- The choppers' own switching leaves 1.7 mV of ripple at tt without mismatch (0.006 mV with the
+  choppers frozen), which the model lacks. It moved the ripple of seeds 1 and 2 (20.3 and 42.8 mV)
+  by +0.55 and -0.29 mV. A seed with a chopped offset below about 200 uV could fail model_ripple on
+  it alone, so a change that gives the seeds new draws must be checked against this row.

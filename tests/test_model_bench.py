@@ -161,3 +161,169 @@ def test_main_outside_signoff_prints_no_figure(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert mb.main() != 0
     assert " = " not in capsys.readouterr().out
+
+
+# TIME CONSTANT, READY GAIN AND RIPPLE
+
+def wake_record(tau=3 * US, step=1.0, t_release=25 * US, triangle_pp=0.0, row=10e-9, t_stop=70 * US):
+    """A first-order step released at t_release with a zero-mean chopper triangle on it, held at zero
+    before, as the model writes it."""
+    t = np.arange(round(t_stop / row) + 1) * row
+    since = t - t_release
+    phase = (t / mb.PERIOD) % 1
+    triangle = triangle_pp * (np.abs(2 * phase - 1) - 0.5)
+    vout = np.where(since > 0, step * (1 - np.exp(-since / tau)) + triangle, 0.0)
+    return t, vout
+
+
+@pytest.mark.parametrize("tau", [2.3 * US, 3 * US, 3.8 * US])
+def test_settle_tau_first_order_with_triangle(tau):
+    t, vout = wake_record(tau=tau, triangle_pp=40e-3)
+    assert mb.settle_tau(t, vout, 25 * US) == pytest.approx(tau, rel=2e-3)
+
+
+def test_settle_tau_negative_step():
+    t, vout = wake_record(step=-0.8, triangle_pp=20e-3)
+    assert mb.settle_tau(t, vout, 25 * US) == pytest.approx(3 * US, rel=2e-3)
+
+
+def test_settle_tau_skips_a_slewing_start():
+    # A ramp over the first 2 us after the release, then the exponential, must not enter the fit.
+    t, vout = wake_record()
+    since = t - 25 * US
+    vout = np.where((since > 0) & (since < 2 * US), 0.1 * since / US, vout)
+    assert mb.settle_tau(t, vout, 25 * US) == pytest.approx(3 * US, rel=2e-3)
+
+
+def test_settle_tau_counts_from_the_release():
+    # Told the release is a period early, the fit takes in the sliding average's first period.
+    t, vout = wake_record()
+    assert not mb.settle_tau(t, vout, 20 * US) == pytest.approx(3 * US, rel=1e-2)
+
+
+def damped(t, tau, ring):
+    since = np.clip(t - 25 * US, 0, None)
+    return np.where(t > 25 * US, 1 - np.exp(-since / tau) * np.cos(2 * np.pi * since / ring), 0.0)
+
+
+def test_settle_tau_overshoot_fails():
+    t = np.arange(7001) * 10e-9
+    with pytest.raises(mb.BenchError, match="overshoots"):
+        mb.settle_tau(t, damped(t, 8 * US, 24 * US), 25 * US)
+
+
+def test_settle_tau_sign_change_inside_the_window_fails():
+    # This average has crossed its final value by the time the window opens.
+    t = np.arange(7001) * 10e-9
+    with pytest.raises(mb.BenchError, match="crossed"):
+        mb.settle_tau(t, damped(t, 4 * US, 16 * US), 25 * US)
+
+
+def test_settle_tau_too_few_points_fails():
+    t, vout = wake_record(row=0.5 * US)
+    with pytest.raises(mb.BenchError, match="fewer than"):
+        mb.settle_tau(t, vout, 25 * US)
+
+
+def test_settle_tau_unsettled_record_fails():
+    t, vout = wake_record(tau=20 * US)
+    with pytest.raises(mb.BenchError, match="final value"):
+        mb.settle_tau(t, vout, 25 * US)
+
+
+def test_settle_tau_dead_output_fails():
+    t = np.arange(7001) * 10e-9
+    with pytest.raises(mb.BenchError):
+        mb.settle_tau(t, np.zeros_like(t), 25 * US)
+
+
+def ready_record(gain=100.37, vin=10e-3, t_ready=60.005 * US):
+    t, vout = wake_record(step=0.99 * gain * vin, triangle_pp=20e-3)
+    vout = vout + np.where(t > 60 * US, 0.01 * gain * vin, 0.0)
+    ready = np.where(t >= t_ready, 1.2, 0.0)
+    return t, vout, np.full_like(t, vin), ready
+
+
+def test_ready_gain_reads_the_period_after_ready():
+    t, vout, vin, ready = ready_record()
+    assert mb.ready_gain(t, vout, vin, ready, 5.05 * US) == pytest.approx(100.37, rel=2e-5)
+
+
+def test_ready_gain_negative_input():
+    t, vout, vin, ready = ready_record(vin=-10e-3)
+    assert mb.ready_gain(t, vout, vin, ready, 5.05 * US) == pytest.approx(100.37, rel=2e-5)
+
+
+def test_ready_gain_no_ready_fails():
+    t, vout, vin, ready = ready_record()
+    with pytest.raises(mb.BenchError, match="never rises"):
+        mb.ready_gain(t, vout, vin, np.zeros_like(t), 5.05 * US)
+
+
+def test_ready_gain_late_ready_fails():
+    t, vout, vin, ready = ready_record(t_ready=66 * US)
+    with pytest.raises(mb.BenchError, match="less than a period"):
+        mb.ready_gain(t, vout, vin, ready, 5.05 * US)
+
+
+def test_ready_gain_no_input_fails():
+    t, vout, vin, ready = ready_record()
+    with pytest.raises(mb.BenchError, match="below 1 uV"):
+        mb.ready_gain(t, vout, np.zeros_like(t), ready, 5.05 * US)
+
+
+def test_end_ripple_triangle():
+    t, vout = wake_record(step=0.0, triangle_pp=23e-3)
+    assert mb.end_ripple(t, vout) == pytest.approx(23e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("last, before", [(2e-3, 3e-3), (3e-3, 2e-3)])
+def test_end_ripple_takes_the_worst_period(last, before):
+    t, vout = wake_record(step=0.0)
+    phase = (t / mb.PERIOD) % 1
+    triangle = np.abs(2 * phase - 1) - 0.5
+    vout = vout + np.where(t > 65 * US, last, np.where(t > 60 * US, before, 0.0)) * triangle
+    assert mb.end_ripple(t, vout) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_end_ripple_short_record_fails():
+    t, vout = wake_record(t_stop=8 * US)
+    with pytest.raises(mb.BenchError):
+        mb.end_ripple(t, vout)
+
+
+# OFFSET AND SEED
+
+def test_split_offset():
+    chopped, unchopped = mb.split_offset(-245.0e-6 + 0.24e-6, 245.0e-6 + 0.24e-6)
+    assert chopped == pytest.approx(-245.0e-6, rel=1e-9)
+    assert unchopped == pytest.approx(0.24e-6, rel=1e-6)
+    assert mb.split_offset(530e-6, -526e-6) == pytest.approx((528e-6, 2e-6), rel=1e-9)
+
+
+MISMATCH_HEADER = """\
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/cornerRES.lib res_typ_mismatch
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=2
+"""
+PLAIN_HEADER = MISMATCH_HEADER.replace("_mismatch", "")
+
+
+def test_mismatch_seed():
+    assert mb.mismatch_seed({"SIGNOFF_SEED": "2"}, MISMATCH_HEADER) == 2
+    assert mb.mismatch_seed({"SIGNOFF_SEED": ""}, PLAIN_HEADER) is None
+    assert mb.mismatch_seed({}, PLAIN_HEADER) is None
+
+
+@pytest.mark.parametrize("environ, header", [
+    ({"SIGNOFF_SEED": "2"}, PLAIN_HEADER),
+    ({"SIGNOFF_SEED": ""}, MISMATCH_HEADER),
+    ({"SIGNOFF_SEED": "two"}, MISMATCH_HEADER),
+    ({"SIGNOFF_SEED": "2"}, ""),
+    ({"SIGNOFF_SEED": "2"}, MISMATCH_HEADER.replace("mos_tt_mismatch", "mos_tt")),
+])
+def test_mismatch_seed_disagreement_fails(environ, header):
+    with pytest.raises(mb.BenchError):
+        mb.mismatch_seed(environ, header)

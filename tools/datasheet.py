@@ -23,7 +23,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODEL_FIGURES = [("gain", "G", "V/V", ".3f"), ("f_cl_khz", "f_cl", "kHz", ".1f"), ("vos_uv", "Vos", "uV", ".2g"),
                  ("t_start_us", "T_start", "us", ".3f"), ("t_model_us", "wake-up, model", "us", ".2f"),
                  ("t_transistor_us", "wake-up, transistors", "us", ".2f"), ("wake_err_pct", "error", "%", ".2f"),
-                 ("settle_err_pct", "error from release", "%", ".2f")]
+                 ("settle_err_pct", "error from release", "%", ".2f"), ("tau_model_us", "tau, model", "us", ".3f"),
+                 ("tau_transistor_us", "tau, transistors", "us", ".3f"), ("tau_err_pct", "tau error", "%", ".2f")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # VIEWS
@@ -36,6 +37,8 @@ VIEWS = {
     "drawn": "drawn GDS",
 }
 TRANSISTORS = "transistors, first stage extracted"
+# Rows of the model bench whose figure comes from its transistor wake-up alone
+TRANSISTOR_ROWS = {"model_ready_gain": "transistors with mismatch, first stage extracted"}
 
 
 # ROWS AND VALUES
@@ -116,6 +119,8 @@ def summarize(name, spec, values, view):
 
 
 def view_of(spec):
+    if spec["name"] in TRANSISTOR_ROWS:
+        return TRANSISTOR_ROWS[spec["name"]]
     bench = spec["figure"].split(".")[0]
     return VIEWS.get(bench, TRANSISTORS)
 

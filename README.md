@@ -82,13 +82,18 @@ while EN is low it holds its internal clock high, so a disabled IP only leaks. I
 EN must fall from unknown or high to low to clear the sequencer, as it does when the chip's core
 comes up.
 
+The chopper clock is CLK itself gated by a latch that is transparent while CLK is low, so the
+choppers see only whole CLK pulses, and EN falling cuts a pulse short but never makes one. A count
+outside the Gray sequence, which only an upset can make, starts the count again on the next rising
+CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after the restart.
+
 Two rules follow from this, and the user of the IP must keep both:
 
 - EN must be low while VDDD comes up. EN is the sequencer's only reset, so a sequencer powered up
   with EN high starts from an unknown state.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
-  phase and the output carries 100 times the raw offset (about 35 mV at one sigma) while READY stays
-  high.
+  phase and the output carries 100 times the raw offset (about 46 mV at one sigma, from the raw offset
+  sigma of 460 uV) while READY stays high.
 
 ## Results
 

@@ -78,6 +78,11 @@ sequencer holds its internal clock still, so the disabled IP only leaks. In an R
 sequencer EN must fall from unknown or high to low to clear it, as it does when the chip's core comes
 up.
 
+The choppers see only whole CLK pulses, and EN falling cuts a pulse short but never makes one. A
+count outside the sequencer's Gray sequence, which only an upset can make, starts the count again on
+the next rising CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after
+the restart.
+
 ## Electrical characteristics
 
 All figures below come from @RUN@. Min and Max are the least and greatest value over the corners
