@@ -25,6 +25,18 @@ $(SEQ): rtl/tafbridge_seq.sv synth/tafbridge_seq.tcl
 	@mkdir -p $(dir $@)
 	yosys -q -c synth/tafbridge_seq.tcl -- rtl/tafbridge_seq.sv $@
 
+# ROUTED SEQUENCER
+# The flow runs outside sign-off here and works in build/seq_flow, also when a planted fault's
+# build runs this target under signoff. Its routed netlist is written as SPICE for the runt bench.
+ROUTED := build/seq_flow/tafbridge_seq_routed.spice
+ROUTED_FINAL := build/seq_flow/results/ihp-sg13g2/tafbridge_seq/base/6_final.v
+
+.PHONY: routed
+routed: $(ROUTED)
+$(ROUTED): $(SEQ) $(wildcard flow/*)
+	env -u SIGNOFF_DIR bash flow/seq_flow.sh
+	yosys -q -c flow/routed_spice.tcl -- $(ROUTED_FINAL) build/seq/tafbridge_seq_cells.v $@
+
 # WAKE-UP AT THE TYPICAL CORNER
 # Every row simulates the first stage as extracted from its GDS, so the wake-up needs the layout.
 wake: $(SEQ) $(GDS) deps
@@ -45,7 +57,7 @@ layout-png: $(GDS)
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000
 
 # TESTS AND SIGN-OFF
-test: $(SEQ) $(GDS) deps
+test: $(SEQ) $(GDS) $(ROUTED) deps
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tafbridge_fs.toml
 	signoff run signoff/tafbridge.toml

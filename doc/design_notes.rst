@@ -569,3 +569,44 @@ whole circuit were never exercised.
   choppers frozen), which the model lacks. It moved the ripple of seeds 1 and 2 (20.3 and 42.8 mV)
   by +0.55 and -0.29 mV. A seed with a chopped offset below about 200 uV could fail model_ripple on
   it alone, so a change that gives the seeds new draws must be checked against this row.
+
+Chopper runt when EN falls with CLK low (R33, R43)
+--------------------------------------------------
+
+The chopper clock gate was first clk_held AND gate_q. EN falling while CLK was low raised clk_held
+through one gate, while gate_q fell only through the latch's clear, so chop passed the race as a
+pulse. The runt bench on the routed sequencer of b2d9bc0's RTL read 953 mV at ss_hot and 1065 mV at
+ff_cold, 88% and 81% of VDDD (routed netlist without wire parasitics, level shifter on its
+schematic).
+
+- Cause: two paths from the same EN edge meet at the AND gate, and the one that opens it is faster
+  than the clear that closes it. Static timing did not see it, because OpenSTA leaves clear arcs
+  untimed by default and the constraints cut EN's paths to chop. The stdcells' Verilog has zero
+  delays, so no gate-level Icarus run shows it either.
+- Fix: the AND gate takes CLK itself, which is low in that window whatever EN does. The runt bench
+  now reads 0.007 mV at ss_hot and 0.004 mV at ff_cold (chop_runt, at most 108 mV), and the fault
+  chop_gate_held, which restores the old gate, is aimed at it. The flow times the clear arc
+  (flow/clear_arcs.tcl), and EN's path through the clear to the gate's enable pin is held to 5 ns.
+  EN's paths on to the chop ports stay cut, because a bound there has the ports' 1000 ns output
+  delay subtracted from it, and past the gate chop follows CLK's own edges.
+
+Flow on the simulated netlist (R33)
+-----------------------------------
+
+The flow synthesized rtl/tafbridge_seq.sv itself, so the routed sequencer (with mux2, xor2 and nor4
+cells, an EN buffer and hold delay cells) was not the netlist that every transistor row simulates.
+
+- Fix: the flow reads build/seq's Yosys netlist through SYNTH_NETLIST_FILES. Timing-driven global
+  placement starts by removing every buffer, the netlist's own among them, so it is off, as are
+  gate cloning and buffer removal, beside the pin swaps that were already off. The flow still adds
+  buffers on EN and the outputs, the clock tree and three hold delay cells, and resized no cell.
+- eqy proves the routed netlist (fill, decap and antenna cells deleted) equal to the simulated one,
+  with the kit's Liberty functions as cell models: 0 of 122 partitions unproven (logic_equivalence).
+  A mutated netlist gave 2 unproven, a broken file no figure.
+- Setup slack fell from 8.8 to 2.98 ns, because the EN path through the latch's clear is now timed
+  against its 5 ns bound.
+- The two set_multicycle_path lines on the gate's enable pin warn in every stage
+  (STA-1551, "not a valid endpoint"), which was read as a refusal. They are applied: without them the
+  gate's setup check is taken against the rising edge before the latch opens, and the routed setup
+  slack read -2500 ns (OpenSTA on the routed netlist: 2499.46 ns with them, -2500.54 without). They
+  stay, with a comment that says so.

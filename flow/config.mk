@@ -5,8 +5,15 @@ export DESIGN_NAME = tafbridge_seq
 export DESIGN_NICKNAME = tafbridge_seq
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(SEQ_FLOW_DIR)/../rtl/tafbridge_seq.sv
+# NETLIST
+# The flow places the Yosys netlist that the transistor benches simulate, and synthesizes nothing
+# of its own. flow/seq_flow.sh names it in SEQ_NETLIST.
+ifeq ($(SEQ_NETLIST),)
+$(error SEQ_NETLIST must name the sequencer's gate-level netlist)
+endif
+export SYNTH_NETLIST_FILES = $(SEQ_NETLIST)
 export SDC_FILE = $(SEQ_FLOW_DIR)/constraint.sdc
+export PLATFORM_TCL = $(SEQ_FLOW_DIR)/clear_arcs.tcl
 
 # CORNERS
 export CORNERS = slow fast
@@ -30,9 +37,16 @@ export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
 	-distance_between_buffers 100 -dont_use_dummy_load
 
+# PLACEMENT
+# Timing-driven placement starts by removing every buffer, the netlist's own among them.
+export GPL_TIMING_DRIVEN = 0
+
 # TIMING REPAIR
-# The clock gate's data checks name the AND gate's pins, so the resizer must not swap them.
+# Repair may resize cells and add buffers, but must leave the netlist's logic as it is. Pin swaps
+# would also move the clock gate's data checks off the AND gate's pins.
 export SKIP_PIN_SWAP = 1
+export SKIP_GATE_CLONING = 1
+export SKIP_BUFFER_REMOVAL = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
