@@ -21,7 +21,7 @@ build/.deps: requirements.txt
 
 # SEQUENCER NETLIST
 seq: $(SEQ)
-$(SEQ): rtl/tafbridge_seq.sv synth/tafbridge_seq.tcl
+$(SEQ): rtl/tafbridge_seq.sv synth/tafbridge_seq.tcl synth/spice_body.tcl
 	@mkdir -p $(dir $@)
 	yosys -q -c synth/tafbridge_seq.tcl -- rtl/tafbridge_seq.sv $@
 

@@ -163,7 +163,9 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
    * - R11
      - With mismatch the output common mode sat up to 170 mV from VDDA/2.
      - minor
-     -_FIX
+     - A sense pair twice as wide with less degeneration in tafbridge_cmfb, for more
+       transconductance at balance, and the bias cell's multiplier and line mirrors twice as long
+       and wide, which gave most of the error.
      - Project row cm_error (offset bench, 30 seeds, every corner, at most 100 mV). Run in CI:
        50.4 mV at worst (ss_hot, seed 12), extracted first stage. At the crossing ss_hot_bcs
        (``make crossings``) 36.8 mV without mismatch and 70.7 mV at worst of 5 seeds.
@@ -277,3 +279,214 @@ the logic, with a 400-seed Monte Carlo of one pair, added R14 to R22.
      - minor
      - The window only times settling; a dead bias is judged against half the nominal current.
      - bias_startup with the fault startup_dead, caught in CI.
+
+Review of the drawn first stage, the model and the logic
+--------------------------------------------------------
+
+Three readings of the landed design at b2d9bc0, each hunting one kind of fault with short runs,
+layout checks and mutations of their own, added R23 to R39. A reading of the plan for the next four
+pieces of work against the landed design added R40 to R45, and a check of the plan against the
+sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - With mismatch off the extracted first stage gives +2.68 uV of residual offset, because the
+       chopper quads are placed by translation and the routing groups put one net of each pair
+       beside another group, so mirror pairs of nets see unequal clock and wiring capacitance.
+     - serious
+     - Chopper quads mirrored, an off dummy switch at each end of a chopper group, VSS shield lines
+       between routing groups.
+     - Not run yet: rows on the residual offset with mismatch off and on the mirror-pair
+       capacitance difference come with the redrawn first stage.
+   * - R24
+     - The worst residual (24.9 uV, ss_hot, seed 10) is about 18 uV from the NMOS cascodes, which
+       the
+       output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
+     - serious
+     - Larger NMOS cascodes, or the cascodes brought inside the chopping.
+     - Not run yet: residual rows and a recorded 100-seed run at the worst corner come with the
+       ripple and residual redesign.
+   * - R25
+     - The ripple row passes only because the 20 fixed seeds hold no large raw offset. ff_cold
+       seed 59 (1.46 mV) gives 145.5 mV, and about 3% of parts fail at ff_cold.
+     - serious
+     - Ripple held at three times the recorded raw offset sigma, with a lower raw offset or a
+       bandwidth that follows the clock.
+     - Not run yet: the 3-sigma ripple row and a recorded 100-seed chop run.
+   * - R26
+     - LVS merges the pair units, so a missing end dummy or a clustered pattern passes every check.
+     - serious
+     - The drawn pattern compared with budget/partition.json row by row, a dummy at every row end.
+     - Not run yet: the pattern row with two planted layout faults.
+   * - R27
+     - Fill is not under control: the densities are far under the kit's rules and nothing is
+       marked nofill, so a chip's fill would land among the clock and pair wiring.
+     - serious
+     - Mirrored fill drawn by the block's script, or nofill over the pairs, choppers and routing.
+     - Not run yet: signoff's density check on a filled cell, or the nofill areas in the README.
+   * - R28
+     - No guard rings: the substrate ties sit 150 um from the pair wells and the input switches
+       share an unringed row with the sinks.
+     - serious
+     - P+ rings to a quiet VSS around each pair well and each chopper group.
+     - Not run yet: an enclosure count by layout/measure.py, DRC and LVS.
+   * - R29
+     - The layout script does not carry to the other blocks.
+     - minor
+     - Terminals from the PCells' pin shapes, shared primitives, net groups and ports as each
+       block's data.
+     - Not run yet: the next drawn block.
+   * - R30
+     - ``make`` on a fresh clone stopped after 5 s with no GDS, because the wake target did not
+       depend on it, and CI ran only ``make test``.
+     - serious
+     - The wake target depends on the GDS, and .ci/run runs ``make`` and then ``make test``, both
+       with an empty HOME. The wake plot's title names the extracted first stage.
+     - Run: ``HOME=$(mktemp -d) make`` on a fresh clone of 5cd5b2f drew the GDS, ran the wake-up at
+       tt (36.66 us, 100.18) and wrote the plot in 2 min 54 s; the clean-clone .ci/run of 83f87ae
+       ran ``make`` and ``make test`` and passed.
+   * - R31
+     - The sequencer's bench never checked when the choppers start: a clock-gate latch transparent
+       while CLK is high and a chop gated from hold_b both gave failures = 0.
+     - serious
+     - seq_tb checks chop's first rise on the 3rd rising CLK edge after EN, and exactly one chop
+       pulse, rising and falling with CLK, in every CLK pulse after it, at every EN phase it runs,
+       and the count of chop pulses of each measurement. A count outside the Gray sequence now
+       starts the count again (1101 holds), and the bench forces each of the six illegal counts.
+     - Faults gate_latch_high and chop_from_hold caught by logic_bench. Run in CI on a clean clone
+       of 83f87ae, with ready_early. By hand on the bench of b2d9bc0 both mutations gave failures =
+       0; on the new bench they give 84 each, and the old RTL 24 (illegal counts).
+   * - R32
+     - model_agreement, taken from EN, passes a model whose bandwidth is 30% high or 20% low, and
+       the ripple term is never compared because Vos is zero without mismatch.
+     - serious
+     - The model bench fits the time constant of the period-averaged output after the hold's release
+       for the model and the transistors (row model_tau, at most 5%, every corner). At tt two
+       mismatch seeds give each seed's chopped offset from its own operating points, taken behind an
+       idle sequencer so that the core draws the wake-up's own mismatch, and compare the model's
+       ripple with the transistors' (model_ripple, at most 10%).
+     - Run in CI on a clean clone of 83f87ae: model_tau 1.14% to 2.84%, model_ripple 2.73% and
+       0.67%. By hand (model bench, five corners) a model with f_cl 30% high gave tau errors of 24%
+       to 25% and with f_cl 20% low 21% to 24%, where model_agreement still passed at three and at
+       five corners.
+   * - R33
+     - The flow synthesized its own netlist, not the one that every transistor row simulates, and
+       its
+       routed netlist passed a chop runt of 0.26 to 0.6 ns when EN fell while CLK was low. Two
+       set_multicycle_path lines were refused in every stage.
+     - serious
+     - The flow places and routes build/seq's Yosys netlist (SYNTH_NETLIST_FILES) with timing-driven
+       placement, gate cloning and buffer removal off, and eqy proves the routed netlist equal to it
+       (row logic_equivalence). The clock gate takes CLK itself, so EN falling while CLK is low can
+       no longer open it. The clear arc is timed and EN's path through it to the gate is bounded at
+       5 ns. The multicycle lines were found applied, not refused (without them the setup slack
+       reads -2500 ns), so they stay with a comment.
+     - Run in CI on a clean clone of 83f87ae: logic_equivalence 0 of 122 partitions unproven, setup
+       2.98 ns, hold 0.135 ns, 0 route violations, chop_runt 0.0069 mV (ss_hot) and 0.0041 mV
+       (ff_cold), and the fault chop_gate_held (the old gate, routed netlist rebuilt) caught. By
+       hand the old RTL's routed netlist gave 953 and 1065 mV.
+   * - R34
+     - bias_current has only a minimum, so a start-up device that never lets go passes.
+     - minor
+     - A maximum on the final bias current and on the start-up node's final level.
+     - Not run yet: the held-on start-up fault, caught by the start-up rows.
+   * - R35
+     - The wake, function and supply rows run without mismatch, so a chopper that never starts
+       passes every whole-circuit row.
+     - minor
+     - The model bench's two mismatch seeds at tt run the whole circuit with the sequencer chopping
+       the seed's own raw offset, and print its READY gain (row model_ready_gain) and its ripple
+       against the model's (model_ripple).
+     - Run in CI on a clean clone of 83f87ae: READY gain 100.358 and 100.355, and the fault chop_cut
+       (the core's chop inputs tied to the rails) caught by model_ripple. By hand it gave READY
+       gains of 102.64 and 94.80 and ripple errors of 3e5 and 8.5e5 %.
+   * - R36
+     - The PMOS cascode margin at ff_hot falls to 59 mV at 2.6 V differential, and the margins
+       bench looks only at balance.
+     - minor
+     - Margins at full swing as well.
+     - Not run yet: ``make margins`` at full swing.
+   * - R37
+     - The raw offset "rose" from 354 to 460 uV with extraction only because the draws moved: 100
+       seeds each give 495 uV extracted and 425 uV schematic, not significantly different.
+     - minor
+     - Both statements corrected, sigma compared between views only over 100 seeds or more.
+     - Not run yet: a recorded 100-seed run.
+   * - R38
+     - Smaller points: an illegal Gray state stuck until EN toggled; the README's CLK-stop figure
+       was
+       35 mV at one sigma; the README's tt column is a worst seed without saying so; the wake plot's
+       title said schematic; the Monte Carlo record names no commit; the tails are not
+       common-centroid; no prBoundary; overlapping zero-size labels; pins 0.7 um apart.
+     - minor
+     - Mended here: the illegal count (R31), the CLK-stop figure (46 mV, from the 460 uV sigma), the
+       tt column, the plot's title. The layout points come with the redrawn first stage, and the
+       Monte Carlo record's commit with its next run.
+     - seq_tb's illegal-count case; the README. The layout points are not run yet.
+   * - R39
+     - With CLK stopped after READY, READY stays high while the output moves by -26 to +52 mV.
+     - minor
+     - A clock monitor that drops READY and holds the output within two periods of a lost clock.
+     - Not run yet: the lost-clock rows.
+   * - R40
+     - A ripple row pinned at a 1.4 mV raw offset cannot keep margin at both ff_cold and ss_hot by
+       lowering the bandwidth, because the passives alone spread f_cl by 1.54.
+     - serious
+     - The row holds the ripple at three times a recorded raw offset sigma; the levers are a lower
+       raw offset and a bandwidth that follows the clock. crossing_dm stays 30 to 100 kHz.
+     - Not run yet: the 3-sigma ripple row at every corner with crossing_dm.
+   * - R41
+     - A divider drawn only into the models configuration is never judged by DRC or LVS.
+     - serious
+     - The drawn divider gets its own configuration with the locked gain row, and a row on its
+       ratio's spread.
+     - Not run yet: the divider's DRC, LVS and locked row. Its locked limits are copied into
+       signoff/.
+   * - R42
+     - CI as first planned would pass 150 CPU-minutes, and a settling time read from the 1% band
+       jumps by whole periods, so a 5% row on it is noise.
+     - serious
+     - Mismatch rows at tt on the model bench's own runs, faults aimed at short benches, the model
+       compared on a fitted time constant.
+     - CPU time printed by .ci/run: the clean-clone run of 83f87ae, with ``make``, the model's
+       mismatch row and its fault, the routed sequencer, the runt row and its fault, took 16 min 57
+       s and 84.8 CPU-minutes on an otherwise idle machine.
+   * - R43
+     - The stdcells' Verilog has zero delays, so no gate-level Icarus run shows the EN-fall runt;
+       timing EN to chop against chop's 1000 ns output delay reads -991 ns; and returning every
+       illegal count to the start would also reset the legal final count 1101.
+     - minor
+     - A transistor run of the routed netlist with EN falling while CLK is low (benches/runt.sp, at
+       ss_hot and ff_cold); EN's path to the clock gate timed through the clear arc, with a 5 ns
+       bound at the gate's enable pin, and cut only past the gate; 1101 holds itself while every
+       other count outside the sequence returns to 0000.
+     - chop_runt and its fault, logic_setup_slack and seq_tb's illegal-count case, run in CI on a
+       clean clone of 83f87ae.
+   * - R44
+     - Every resize, added device or redraw gives the fixed seeds new draws, and a fresh set fails
+       the ripple row at ff_cold about half the time.
+     - serious
+     - The ripple change lands first, and the first stage is redrawn once after the circuit change.
+     - Not run yet: the locked ripple row at ff_cold after each change.
+   * - R45
+     - The clock monitor as first planned could not drop READY with CLK stopped, had no 3.3 V clock,
+       and would trip on every wake-up.
+     - serious
+     - A second asynchronous clear combined with EN, a monitor on the ungated clock through its own
+       shifter, within the idd_off budget.
+     - Not run yet: the lost-clock rows, seq_tb's lost-clock cases and idd_off.
+   * - R46
+     - The project rows latchup_tie_distance and wide_line_space measure rules that signoff's own
+       DRC already runs on the cell.
+     - minor
+     - Both rows, their code and their tests to be removed, so that signoff's DRC alone judges those
+       rules.
+     - Not run yet: the rows come out with the redrawn first stage.

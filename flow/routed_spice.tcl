@@ -1,4 +1,5 @@
 yosys -import
+source [file join [file dirname [info script]] .. synth spice_body.tcl]
 
 if {$argc != 3} {
     error "usage: yosys -c flow/routed_spice.tcl -- <6_final.v> <cells.v> <out.spice>"
@@ -18,29 +19,8 @@ read_verilog $routed
 hierarchy -check -top $top
 select -assert-none {t:$*}
 
-# SUPPLY PORTS
-yosys cd $top
-add -input vddd 1
-add -input vss 1
-set instances [tee -q -s result.string select -list {t:sg13g2_*}]
-foreach instance [split [string trim $instances] "\n"] {
-    set instance [string trim $instance]
-    if {$instance eq ""} continue
-    set name [lindex [split $instance /] end]
-    connect -port $name VDD vddd
-    connect -port $name VSS vss
-}
-yosys cd
-check -assert
-
 # SPICE
-set tmp $out.tmp
-setattr -mod -unset top $top
-write_spice $tmp
-set fh [open $tmp r]
-set body [read $fh]
-close $fh
-file delete $tmp
+set body [spice_body $top $out]
 
 # The header takes the subcircuit's name and the port order of tafbridge_seq. Nets inside are
 # named, so only the header line changes.
@@ -58,9 +38,6 @@ foreach line [split $body "\n"] {
         lappend lines ".ends $subckt"
         continue
     }
-    # A net numbered 0 would become ngspice's ground.
-    if {[string match X* $line] && [lsearch -exact [lrange $line 1 end-1] 0] >= 0} { error "net 0 in: $line" }
-    if {[string match X* $line] && [string match *_NC* $line]} { error "unconnected cell pin in: $line" }
     lappend lines $line
 }
 if {$header eq ""} { error "no subcircuit $top in the SPICE of $routed" }

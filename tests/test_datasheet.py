@@ -45,3 +45,21 @@ def test_row_without_values_and_garbled_value():
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet.load_values(tmp_path / "values.csv")
+
+
+def test_seed_table_reads_each_sample(tmp_path):
+    for k, ripple in ((1, "20.25"), (2, "42.8")):
+        folder = tmp_path / "spec" / "model" / f"tt_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"# comment\nvos_uv = {k * 100}.0\nripple_transistor_mv = {ripple}\n"
+                                            f"ready_gain_mm = 100.{k}\n")
+    text = datasheet.seed_table(tmp_path, 2)
+    lines = text.splitlines()
+    assert lines[2].startswith("| 1 | 100.0 |") and "| 20.25 |" in lines[2] and lines[2].endswith("| 100.100 |")
+    assert lines[3].startswith("| 2 | 200.0 |") and "| 42.80 |" in lines[3] and lines[3].endswith("| 100.200 |")
+    assert "not run" in lines[2]
+
+
+def test_seed_table_without_runs_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.seed_table(tmp_path, 2)

@@ -23,8 +23,14 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODEL_FIGURES = [("gain", "G", "V/V", ".3f"), ("f_cl_khz", "f_cl", "kHz", ".1f"), ("vos_uv", "Vos", "uV", ".2g"),
                  ("t_start_us", "T_start", "us", ".3f"), ("t_model_us", "wake-up, model", "us", ".2f"),
                  ("t_transistor_us", "wake-up, transistors", "us", ".2f"), ("wake_err_pct", "error", "%", ".2f"),
-                 ("settle_err_pct", "error from release", "%", ".2f"), ("tau_model_us", "tau, model", "us", ".3f"),
+                 ("settle_err_pct", "error from release", "%", ".2f"),
+                 ("ripple_transistor_mv", "ripple, transistors", "mV", ".2f"), ("tau_model_us", "tau, model", "us", ".3f"),
                  ("tau_transistor_us", "tau, transistors", "us", ".3f"), ("tau_err_pct", "tau error", "%", ".2f")]
+# The model bench's mismatch seeds at tt
+SEED_FIGURES = [("vos_uv", "Vos, chopped", "uV", ".1f"), ("vos_unchopped_uv", "unchopped", "uV", ".2f"),
+                ("ripple_model_mv", "ripple, model", "mV", ".2f"),
+                ("ripple_transistor_mv", "ripple, transistors", "mV", ".2f"),
+                ("ripple_err_pct", "ripple error", "%", ".2f"), ("ready_gain_mm", "READY gain", "V/V", ".3f")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # VIEWS
@@ -34,6 +40,7 @@ VIEWS = {
     "model": "model against transistors",
     "seq_tb": "RTL in Icarus",
     "seq_flow": "routed sequencer (OpenROAD)",
+    "runt": "routed sequencer on transistors",
     "drawn": "drawn GDS",
 }
 TRANSISTORS = "transistors, first stage extracted"
@@ -137,26 +144,38 @@ def table(summaries):
 
 # MODEL PARAMETERS
 
-def model_table(run):
-    lines = ["| Corner | " + " | ".join(f"{label} ({unit})" for _, label, unit, _ in MODEL_FIGURES) + " |",
-             "|---" * (len(MODEL_FIGURES) + 1) + "|"]
+def log_figures(log):
+    figures = {}
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            m = FIGURE.match(line.strip())
+            if m:
+                figures[m.group(1)] = float(m.group(2))
+    return figures
+
+
+def figure_table(run, label, folders, columns):
+    """One line a run folder of the model bench, one column a figure of its command.log."""
+    lines = [f"| {label} | " + " | ".join(f"{name} ({unit})" for _, name, unit, _ in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
     found = 0
-    for corner in CORNERS:
-        log = run / "spec" / "model" / corner / "command.log"
-        figures = {}
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                m = FIGURE.match(line.strip())
-                if m:
-                    figures[m.group(1)] = float(m.group(2))
-        cells = []
-        for key, _, _, form in MODEL_FIGURES:
-            cells.append(format(figures[key], form) if key in figures else "not run")
-        found += key in figures
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    for title, folder in folders:
+        figures = log_figures(run / "spec" / "model" / folder / "command.log")
+        cells = [format(figures[key], form) if key in figures else "not run" for key, _, _, form in columns]
+        found += columns[-1][0] in figures
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
     if not found:
         raise SystemExit(f"datasheet: no model figures under {run / 'spec' / 'model'}")
     return "\n".join(lines)
+
+
+def model_table(run):
+    return figure_table(run, "Corner", [(corner, corner) for corner in CORNERS], MODEL_FIGURES)
+
+
+def seed_table(run, samples):
+    return figure_table(run, "Seed at tt", [(str(k), f"tt_sample_{k}") for k in range(1, samples + 1)],
+                        SEED_FIGURES)
 
 
 # PLOTS
@@ -271,7 +290,8 @@ def main(argv=None):
 
     text = a.template.read_text()
     for key, value in {"RUN": a.name, "ELECTRICAL": table(summaries), "DRAWN": table(drawn_summaries),
-                       "MODEL": model_table(a.run), "UNMET": unmet_text, "MISSING": missing_text,
+                       "MODEL": model_table(a.run), "SEEDS": seed_table(a.run, rows["model_ripple"]["samples"]),
+                       "UNMET": unmet_text, "MISSING": missing_text,
                        "PENDING": pending_text}.items():
         if f"@{key}@" not in text:
             raise SystemExit(f"datasheet: the template has no @{key}@")

@@ -83,9 +83,13 @@ EN must fall from unknown or high to low to clear the sequencer, as it does when
 comes up.
 
 The chopper clock is CLK itself gated by a latch that is transparent while CLK is low, so the
-choppers see only whole CLK pulses, and EN falling cuts a pulse short but never makes one. A count
-outside the Gray sequence, which only an upset can make, starts the count again on the next rising
-CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after the restart.
+choppers see only whole CLK pulses. EN falling while CLK is high cuts the pulse short. EN falling
+while CLK is low makes no pulse, unless it falls less than the latch's clear time (at most 5 ns,
+which the flow holds) before CLK rises, when at most that much of the next pulse passes.
+
+A count outside the Gray sequence, which only an upset can make, starts the count again on the next
+rising CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after the
+restart.
 
 Two rules follow from this, and the user of the IP must keep both:
 
@@ -97,19 +101,21 @@ Two rules follow from this, and the user of the IP must keep both:
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 6b31a73 on 2026-12-26, which
-ran both configurations and ended SIGNOFF PASS on each (16 min 37 s, 115.8 CPU-minutes). In signoff/tafbridge.toml every transistor
-row simulates the first stage as extracted from its GDS (capacitance only), with the other blocks on
-their schematics and 20 fF on each net between blocks; that view is named "extracted first stage"
-below. The corners are tt, and ss and ff at -40 C and 125 C with the supplies at their matching ends.
-Rows with samples use fixed mismatch seeds. The datasheet (doc/datasheet.md) carries every row with
-its minimum, typical and maximum, written from the same run by `make datasheet`.
+The figures come from one run of `.ci/run` on a clean clone of commit 83f87ae on 2026-12-26, which
+ran `make` and `make test` and ended SIGNOFF PASS on both configurations (16 min 57 s, 84.8
+CPU-minutes). In signoff/tafbridge.toml every transistor row simulates the first stage as extracted
+from its GDS (capacitance only), with the other blocks on their schematics and 20 fF on each net
+between blocks; that view is named "extracted first stage" below. The corners are tt, and ss and ff
+at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed mismatch
+seeds, and for them the tt column gives the worst seed at tt, named in brackets. The datasheet
+(doc/datasheet.md) carries every row with its minimum, typical and maximum, written from the same
+run by `make datasheet`.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 459.6 uV | 459.6 uV | tt, 30 seeds | extracted first stage |
-| residual_offset | -30 to 30 uV | 21.7 uV | 24.9 uV | ss_hot, seed 10 of 20 | extracted first stage |
-| ripple | at most 100 mV | 61.2 mV | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
+| offset_raw_sigma | at most 800 uV | 459.6 uV (sigma of 30 seeds) | 459.6 uV | tt, 30 seeds | extracted first stage |
+| residual_offset | -30 to 30 uV | 21.7 uV (seed 10 of 20) | 24.9 uV | ss_hot, seed 10 of 20 | extracted first stage |
+| ripple | at most 100 mV | 61.1 mV (seed 4 of 20) | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
 | wakeup | at most 60 us | 36.7 us | 40.2 us | ss_hot | extracted first stage |
 | noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 21.1 nV/rtHz | 26.8 nV/rtHz | ss_hot | extracted first stage |
 | dc_gain | 98.5 to 101.5 | 100.15 | 100.19 | ss_hot | extracted first stage |
@@ -119,33 +125,55 @@ its minimum, typical and maximum, written from the same run by `make datasheet`.
 | stability_dm | at least 60 deg | 88.9 deg | 88.7 deg | ff_cold | extracted first stage |
 | stability_cm | at least 45 deg | 57.8 deg | 53.2 deg | ff_hot | extracted first stage |
 | bias_startup | at most 10 us | 1.14 us | 1.35 us | ss_hot | extracted first stage |
-| model_agreement | at most 10% | 0.74% | 1.19% | ss_cold | model against the extracted first stage |
+| model_agreement | at most 10% | 0.75% | 1.25% | ss_cold | model against the extracted first stage |
 | logic_bench | 0 failures | 0 | (no corners) | Icarus | sequencer RTL and model |
 | logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus | sequencer RTL |
-| logic_setup_slack | at least 0 ns | 8.79 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
-| logic_hold_slack | at least 0 ns | 0.119 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
+| logic_setup_slack | at least 0 ns | 2.98 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
+| logic_hold_slack | at least 0 ns | 0.135 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
 | logic_route | 0 violations | 0 | - | OpenROAD | routed sequencer |
-| ripple_stretch (stretch) | at most 40 mV | 61.2 mV, missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
-| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV, missed | 24.9 uV, missed | ss_hot, seed 10 | extracted first stage |
-| gain_mismatch (project row) | 98.5 to 101.5 | 98.82 to 100.66 | 98.67 | ss_cold, seed 16 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
+| ripple_stretch (stretch) | at most 40 mV | 61.1 mV (seed 4 of 20), missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
+| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV (seed 10 of 20), missed | 24.9 uV, missed | ss_hot, seed 10 | extracted first stage |
+| gain_mismatch (project row) | 98.5 to 101.5 | 98.82 (seed 16 of 30) | 98.67 | ss_cold, seed 16 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
 | crossing_dm (project row) | 30 to 100 kHz | 53.0 kHz | 42.1 and 67.9 kHz | ss_hot and ff_cold | extracted first stage |
 | bias_current (project row) | at least 0.95 uA | 2.76 uA | 1.93 uA | ss_cold | extracted first stage |
-| cm_error (project row) | at most 100 mV | 38.4 mV | 50.4 mV | ss_hot, seed 12 of 30 | extracted first stage |
-| idd_off (project row, architecture's budget) | at most 1 uA | 0.010 uA | 0.854 uA | ff_hot | extracted first stage |
+| cm_error (project row) | at most 100 mV | 38.4 mV (seed 12 of 30) | 50.4 mV | ss_hot, seed 12 of 30 | extracted first stage |
+| idd_off (project row, architecture's budget) | at most 1 uA | 0.011 uA | 0.874 uA | ff_hot | extracted first stage |
+| logic_equivalence (project row) | 0 unproven | 0 of 122 partitions | (no corners) | eqy | routed against simulated sequencer |
+| chop_runt (project row) | at most 108 mV | (run at ss_hot and ff_cold) | 0.0069 mV | ss_hot | routed sequencer on transistors |
+| model_tau (project row) | at most 5% | 1.77% | 2.84% | ss_cold | model against the extracted first stage |
+| model_ready_gain (project row) | 98.5 to 101.5 | 100.358 (seed 1 of 2) | 100.358 | tt, seed 1 of 2 | extracted first stage with mismatch and sequencer |
+| model_ripple (project row) | at most 10% | 2.73% (seed 1 of 2) | 2.73% | tt, seed 1 of 2 | model against the extracted first stage with mismatch |
 
 The model view is the real-number model (rtl/tafbridge_model.sv) with its parameters taken at each
-corner from block runs on the transistors, compared with a separate transistor wake-up. Its long
-records, linearity over the input range and the output spectrum, are in doc/model_records.rst
-(`make model-records`, run on the model bench's tt parameters from the same run).
+corner from block runs on the transistors, compared with a separate transistor wake-up on three
+figures: the settling time from EN (model_agreement), the time constant fitted to the period-averaged
+output after the hold's release (model_tau), and, on two mismatch seeds at tt, the chopper ripple
+(model_ripple), whose transistor run also gives the whole circuit's READY gain with mismatch. Its
+long records, linearity over the input range and the output spectrum, are in doc/model_records.rst
+(`make model-records`, run on the model bench's tt parameters of an earlier run).
+
+The routed sequencer is the Yosys netlist that every transistor row simulates, placed and routed by
+the kit's OpenROAD flow, and eqy proves the two equal. chop_runt runs the routed netlist on the
+kit's stdcell transistors with EN falling while CLK is low.
 
 signoff/tafbridge_fs.toml judges the drawn block alone: DRC (the kit's KLayout deck) and LVS (Magic
 and Netgen) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds, and three
 project rows measured on the GDS by layout/measure.py are met: every N+ area outside a well lies
 within 16.5 um of a substrate tie (at most 20), the least space beside a wide line is 3.16 um over
-the rule, and the two devices of each pair have their gate centroids 0 um apart. The four planted
-faults are caught: the unit of pair A wired to the other device by LVS, the Miller capacitor at a
-tenth of its area by crossing_dm and stability_cm (at all five corners: 399 to 633 kHz, and -41 to
--29 deg), the dead start-up device by bias_startup, and READY one cycle early by logic_bench.
+the rule, and the two devices of each pair have their gate centroids 0 um apart.
+
+The nine planted faults are caught:
+
+| Fault | Caught by |
+|---|---|
+| a unit of pair A wired to the other device | LVS |
+| the Miller capacitor at a tenth of its area (two entries) | crossing_dm and stability_cm, at all five corners |
+| the start-up device's gate tied to VSS | bias_startup |
+| READY decoded one cycle early | logic_bench |
+| the clock gate's latch transparent while CLK is high | logic_bench |
+| the clock gate fed from hold_b, so chop starts on the 5th edge | logic_bench |
+| the clock gate on the held clock, as before (EN-fall runt) | chop_runt, with the routed netlist rebuilt |
+| chop cut between the sequencer and its level shifter | model_ripple |
 
 The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The
 bias and CMFB cells alone give 352.2 uV at tt on the schematic (349.6 and 356.7 uV at ss_cold and
@@ -158,7 +186,7 @@ The stretch rows gate nothing. Outside CI, `make crossings` (doc/crossings.rst) 
 ran at five crossings of the specified ranges, `make margins` (doc/stack_margins.rst) found no stack
 margin below zero on the schematic, and `make montecarlo` (doc/budget_monte_carlo.rst) found the
 budget tool's area law within two standard errors at every unit count. These three ran on earlier
-commits with the same analog cells; the sequencer changed since (design notes, disabled current).
+commits with the same analog cells; the sequencer changed since.
 
 ![The drawn first stage: pair rows at the top, the PMOS row on VDDA, the NMOS row at the bottom, spines on the right](doc/tafbridge_fs.png)
 
@@ -178,18 +206,19 @@ make margins      # stack margins of the first stage on the schematic at the fiv
 make crossings    # each block's shortest bench at the crossings of the specified ranges, into doc/
 make montecarlo   # the budget tool's area law against 400 seeds of pair Monte Carlo, into doc/
 make datasheet    # doc/datasheet.md and its plots from the runs that make test left in build/signoff
-bash flow/seq_flow.sh      # the sequencer through the kit's OpenROAD flow, as the seq_flow bench runs it
+make routed       # places and routes the sequencer's netlist in build/seq_flow, and writes it as SPICE
+bash flow/seq_flow.sh      # the flow alone, as the seq_flow bench runs it, on the netlist of make seq
 bash benches/seq_tb.sh     # the sequencer's self-checking testbench and reset test in Icarus
 ```
 
-The last three run outside CI for their CPU time, and each writes its results into doc/ with the run
-that made them, misses too. Every target installs the Python packages of requirements.txt. The
+`make margins`, `make crossings` and `make montecarlo` run outside CI for their CPU time, and each
+writes its results into doc/ with the run that made them, misses too. Every target installs the Python packages of requirements.txt. The
 project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts under
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make test`, and
-prints its duration and CPU time. The run behind the results took 16 min 37 s and 115.8
-CPU-minutes on 8 cores, against a budget of about 200 and an aim of 175.
+failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make` and `make test`, and
+prints its duration and CPU time. The run behind the results took 16 min 57 s and 84.8
+CPU-minutes on 8 cores, against a budget of 150 CPU-minutes.
 
 ## Layout of the sources
 

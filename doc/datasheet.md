@@ -80,9 +80,15 @@ sequencer holds its internal clock still, so the disabled IP only leaks. In an R
 sequencer EN must fall from unknown or high to low to clear it, as it does when the chip's core comes
 up.
 
+The choppers see only whole CLK pulses. EN falling while CLK is high cuts the pulse short. EN
+falling while CLK is low makes no pulse, unless it falls less than the sequencer's clear time (at most
+5 ns) before CLK rises, when at most that much of the next pulse passes. A count outside the
+sequencer's Gray sequence, which only an upset can make, starts the count again on the next rising
+CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after the restart.
+
 ## Electrical characteristics
 
-All figures below come from the clean-clone run of .ci/run at commit 6b31a73 on 2026-12-26 (16 min 37 s, 115.8 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
+All figures below come from the clean-clone run of .ci/run at commit 83f87ae on 2026-12-26 (16 min 57 s, 84.8 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
 and seeds run, and Typ is the value at tt (the median of the tt seeds where a row runs over seeds).
 The corners are tt (3.3 V, 27 C) and ss and ff at -40 C and 125 C, with VDDA and VDDD at their slow
 (3.0 V, 1.08 V) or fast (3.6 V, 1.32 V) ends. Mismatch rows use fixed seeds. The amplifier's rows
@@ -107,17 +113,22 @@ analysis. Rows named as stretch gate nothing.
 | phase margin of the differential loop through the divider, choppers static (`stability_dm`) | at least 60 | 88.68 | 88.86 | 88.97 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | phase margin of the common-mode feedback loop, choppers static (`stability_cm`) | at least 45 | 53.18 | 57.75 | 61.67 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | bias start-up from every node at zero: time until the bias current is within 5% of its final value (`bias_startup`) | at most 10 | 1.142 | 1.142 | 1.35 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.4824 | 0.7415 | 1.185 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.4831 | 0.7509 | 1.255 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
 | failed checks of the sequencer's self-checking bench around the model (`logic_bench`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
 | outputs still unknown after reset in the Icarus reset test (`logic_reset`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
-| worst setup slack of the routed sequencer, slow and fast corners, 5% derate (`logic_setup_slack`) | at least 0 | 8.793 | 8.793 | 8.793 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
-| worst hold slack of the routed sequencer, slow and fast corners, 5% derate (`logic_hold_slack`) | at least 0 | 0.1186 | 0.1186 | 0.1186 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
+| worst setup slack of the routed sequencer, slow and fast corners, 5% derate (`logic_setup_slack`) | at least 0 | 2.98 | 2.98 | 2.98 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate (`logic_hold_slack`) | at least 0 | 0.1346 | 0.1346 | 0.1346 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
 | router violations of the routed sequencer (`logic_route`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
 | DC gain with mismatch, both chopper phases averaged, bridge at +10 and -10 mV (`gain_mismatch`) | at least 98.5, at most 101.5 | 98.67 | 99.88 | 100.8 |  | tt, ss_cold, ff_cold; 30 | transistors, first stage extracted | met |
-| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00299 | 0.01046 | 0.8542 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00301 | 0.0105 | 0.8736 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | crossing frequency of the differential loop through the divider, choppers static (`crossing_dm`) | at least 30, at most 100 | 42.11 | 53.04 | 67.88 | kHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | final current of the beta multiplier's resistor, the lower of the start-up bench's two cases (`bias_current`) | at least 0.95 | 1.934 | 2.759 | 4.19 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | output common mode from VDDA/2 with mismatch, choppers held, bridge balanced, closed loop, worst seed (`cm_error`) | at most 100 | 0.00969 | 9.653 | 50.39 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
+| partitions of the routed sequencer (outputs, state bits and shared nets) that eqy did not prove equal to the netlist the benches simulate (`logic_equivalence`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
+| largest chop voltage while CLK is low after EN falls, just after CLK falls, mid-low and 20 ns before CLK rises; routed sequencer loaded by the chopper level shifter (`chop_runt`) | at most 108 | 0.00411 | none | 0.00685 | mV | ss_hot, ff_cold; 1 | routed sequencer on transistors | met |
+| model's settling time constant against the transistors', fitted to the period-averaged output after the hold's release (`model_tau`) | at most 5 | 1.144 | 1.771 | 2.835 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| whole circuit with mismatch and sequencer: period-averaged gain over the period after READY (`model_ready_gain`) | at least 98.5, at most 101.5 | 100.4 | 100.4 | 100.4 | V/V | tt; 2 | transistors with mismatch, first stage extracted | met |
+| model's chopper ripple with the seed's chopped offset against the transistors', peak to peak at the record's end (`model_ripple`) | at most 10 | 0.6734 | 1.701 | 2.728 | % | tt; 2 | model against transistors | met |
 
 ### Drawn first stage
 
@@ -136,20 +147,32 @@ deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below ju
 rtl/tafbridge_model.sv models the amplifier as a first-order closed loop of gain G and bandwidth
 f_cl around the sequencer's own RTL, with the raw offset Vos chopped into a triangle of
 2 G Vos tanh(pi f_cl / 2 f_ch) peak to peak, the hold, and a bias start-up delay T_start. At each
-corner the model bench takes G, f_cl and Vos from a closed-loop AC run with the choppers static and
-T_start from a start-up run with EN rising, then compares the model's wake-up time with a separate
-transistor wake-up (EN 50 ns after a CLK edge, 10 mV in). Vos is the systematic offset of the corner,
-because the model bench runs without mismatch; the circuit is then symmetric, and Vos is zero to the
-solver's precision. The error from release compares the settling time
-counted from the hold's release, which leaves out the sequencer timing that both share.
+corner the model bench takes G and f_cl from a closed-loop AC run with the choppers static, Vos from
+its operating points in both static chopper phases (half their difference, the part that the
+choppers move), and T_start from a start-up run with EN rising. It then compares the model with a
+separate transistor wake-up (EN 50 ns after a CLK edge, 10 mV in, 70 us). The wake-up error is taken
+from EN, the error from release counts from the hold's release and leaves out the sequencer timing
+that both share, and the time constants are fitted to the period-averaged output after the release.
+Without mismatch the circuit is symmetric, and Vos is zero to the solver's precision.
 
-| Corner | G (V/V) | f_cl (kHz) | Vos (uV) | T_start (us) | wake-up, model (us) | wake-up, transistors (us) | error (%) | error from release (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 99.993 | 54.0 | 1.5e-08 | 0.481 | 36.36 | 36.64 | 0.74 | 1.65 |
-| ss_cold | 99.992 | 44.8 | -1.8e-08 | 0.533 | 39.01 | 39.48 | 1.19 | 2.41 |
-| ss_hot | 100.011 | 42.8 | -2.4e-08 | 0.505 | 39.72 | 40.01 | 0.73 | 1.47 |
-| ff_cold | 99.994 | 69.3 | -6.1e-09 | 0.462 | 33.46 | 33.74 | 0.82 | 2.05 |
-| ff_hot | 99.994 | 66.1 | -5e-09 | 0.437 | 33.96 | 34.13 | 0.48 | 1.19 |
+| Corner | G (V/V) | f_cl (kHz) | Vos (uV) | T_start (us) | wake-up, model (us) | wake-up, transistors (us) | error (%) | error from release (%) | ripple, transistors (mV) | tau, model (us) | tau, transistors (us) | tau error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 99.993 | 54.0 | -1.8e-08 | 0.481 | 36.38 | 36.66 | 0.75 | 1.67 | 1.70 | 2.949 | 3.002 | 1.77 |
+| ss_cold | 99.992 | 44.8 | -7.4e-09 | 0.533 | 39.11 | 39.60 | 1.25 | 2.55 | 1.75 | 3.553 | 3.657 | 2.84 |
+| ss_hot | 100.011 | 42.8 | 1.1e-08 | 0.505 | 39.86 | 40.17 | 0.78 | 1.57 | 1.71 | 3.720 | 3.780 | 1.58 |
+| ff_cold | 99.994 | 69.3 | 6.8e-09 | 0.462 | 33.47 | 33.74 | 0.82 | 2.05 | 1.74 | 2.296 | 2.352 | 2.40 |
+| ff_hot | 99.994 | 66.1 | -1.3e-08 | 0.437 | 33.97 | 34.13 | 0.48 | 1.19 | 1.70 | 2.409 | 2.437 | 1.14 |
+
+At tt the bench also runs two mismatch seeds, each with its own operating points, model and
+transistor wake-up, so that the whole circuit chops a real raw offset. The model's ripple is compared
+with the transistors' over the last two periods, and the READY gain is the transistors' own. The
+ripple of the transistors without mismatch, in the table above, comes from the choppers' switching
+alone, which the model lacks.
+
+| Seed at tt | Vos, chopped (uV) | unchopped (uV) | ripple, model (mV) | ripple, transistors (mV) | ripple error (%) | READY gain (V/V) |
+|---|---|---|---|---|---|---|
+| 1 | -245.1 | 0.24 | 19.70 | 20.26 | 2.73 | 100.358 |
+| 2 | 529.4 | 2.25 | 43.09 | 42.81 | 0.67 | 100.355 |
 
 ## Plots
 

@@ -78,10 +78,11 @@ sequencer holds its internal clock still, so the disabled IP only leaks. In an R
 sequencer EN must fall from unknown or high to low to clear it, as it does when the chip's core comes
 up.
 
-The choppers see only whole CLK pulses, and EN falling cuts a pulse short but never makes one. A
-count outside the sequencer's Gray sequence, which only an upset can make, starts the count again on
-the next rising CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after
-the restart.
+The choppers see only whole CLK pulses. EN falling while CLK is high cuts the pulse short. EN
+falling while CLK is low makes no pulse, unless it falls less than the sequencer's clear time (at most
+5 ns) before CLK rises, when at most that much of the next pulse passes. A count outside the
+sequencer's Gray sequence, which only an upset can make, starts the count again on the next rising
+CLK edge: the hold closes, opens two cycles later and READY rises nine cycles after the restart.
 
 ## Electrical characteristics
 
@@ -108,14 +109,23 @@ deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below ju
 rtl/tafbridge_model.sv models the amplifier as a first-order closed loop of gain G and bandwidth
 f_cl around the sequencer's own RTL, with the raw offset Vos chopped into a triangle of
 2 G Vos tanh(pi f_cl / 2 f_ch) peak to peak, the hold, and a bias start-up delay T_start. At each
-corner the model bench takes G, f_cl and Vos from a closed-loop AC run with the choppers static and
-T_start from a start-up run with EN rising, then compares the model's wake-up time with a separate
-transistor wake-up (EN 50 ns after a CLK edge, 10 mV in). Vos is the systematic offset of the corner,
-because the model bench runs without mismatch; the circuit is then symmetric, and Vos is zero to the
-solver's precision. The error from release compares the settling time
-counted from the hold's release, which leaves out the sequencer timing that both share.
+corner the model bench takes G and f_cl from a closed-loop AC run with the choppers static, Vos from
+its operating points in both static chopper phases (half their difference, the part that the
+choppers move), and T_start from a start-up run with EN rising. It then compares the model with a
+separate transistor wake-up (EN 50 ns after a CLK edge, 10 mV in, 70 us). The wake-up error is taken
+from EN, the error from release counts from the hold's release and leaves out the sequencer timing
+that both share, and the time constants are fitted to the period-averaged output after the release.
+Without mismatch the circuit is symmetric, and Vos is zero to the solver's precision.
 
 @MODEL@
+
+At tt the bench also runs two mismatch seeds, each with its own operating points, model and
+transistor wake-up, so that the whole circuit chops a real raw offset. The model's ripple is compared
+with the transistors' over the last two periods, and the READY gain is the transistors' own. The
+ripple of the transistors without mismatch, in the table above, comes from the choppers' switching
+alone, which the model lacks.
+
+@SEEDS@
 
 ## Plots
 
