@@ -458,7 +458,9 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        compared on a fitted time constant.
      - CPU time printed by .ci/run: the clean-clone run of 83f87ae, with ``make``, the model's
        mismatch row and its fault, the routed sequencer, the runt row and its fault, took 16 min 57
-       s and 84.8 CPU-minutes on an otherwise idle machine.
+       s and 84.8 CPU-minutes on an otherwise idle machine, and of af98f3e 16 min 11 s and 82.1
+       CPU-minutes with every figure equal. The machine's own CPU count over that run, from
+       /proc/stat, gave the same 82.1.
    * - R43
      - The stdcells' Verilog has zero delays, so no gate-level Icarus run shows the EN-fall runt;
        timing EN to chop against chop's 1000 ns output delay reads -991 ns; and returning every

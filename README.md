@@ -103,9 +103,11 @@ Two rules follow from this, and the user of the IP must keep both:
 
 The figures come from one run of `.ci/run` on a clean clone of commit 83f87ae on 2026-12-26, which
 ran `make` and `make test` and ended SIGNOFF PASS on both configurations (16 min 57 s, 84.8
-CPU-minutes). In signoff/tafbridge.toml every transistor row simulates the first stage as extracted
-from its GDS (capacitance only), with the other blocks on their schematics and 20 fF on each net
-between blocks; that view is named "extracted first stage" below. The corners are tt, and ss and ff
+CPU-minutes). A second clean-clone run, of af98f3e (documents and a shared SPICE writer that writes
+the same netlists), gave every figure equal in 16 min 11 s and 82.1 CPU-minutes. In
+signoff/tafbridge.toml every transistor row simulates the first stage as extracted from its GDS
+(capacitance only), with the other blocks on their schematics and 20 fF on each net between blocks;
+that view is named "extracted first stage" below. The corners are tt, and ss and ff
 at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed mismatch
 seeds, and for them the tt column gives the worst seed at tt, named in brackets. The datasheet
 (doc/datasheet.md) carries every row with its minimum, typical and maximum, written from the same
