@@ -15,6 +15,16 @@ vc2 chop_s1 0 pulse(0 {vddd} {t_hi} {edge} {edge} {duty_hi * period - edge} {per
 vcb1 chop_bs chop_bs1 pulse({vddd} 0 0 {edge} {edge} {duty_lo * period - edge} {period} 7)
 vcb2 chop_bs1 0 pulse(0 {-vddd} {t_hi} {edge} {edge} {duty_hi * period - edge} {period})
 
+* EDGE BREAKPOINTS
+* These sources drive nothing. Their corners cut every clock edge into quarters, so the step through
+* the level shifters' switching restarts at a tenth of a quarter edge after each one. With breakpoints
+* only at the edges' ends, trtol=50 let the step reach 0.9 ns inside an edge, and one seed stalled
+* where the chopper level shifter flips (design notes).
+vbk1 bk1 0 pulse(0 1 0 {edge / 4} {edge / 4} {edge / 4} {period} 7)
+vbk2 bk2 0 pulse(0 1 {duty_lo * period} {edge / 4} {edge / 4} {edge / 4} {period} 7)
+vbk3 bk3 0 pulse(0 1 {t_hi} {edge / 4} {edge / 4} {edge / 4} {period})
+vbk4 bk4 0 pulse(0 1 {t_hi + duty_hi * period} {edge / 4} {edge / 4} {edge / 4} {period})
+
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
 .options reltol=1e-4 trtol=50

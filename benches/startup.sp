@@ -37,7 +37,7 @@ btk tk 0 v = temper
 * gives 1 pA/V, far below the junction leakage it stands for and far below the floor.
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
-save vdda xdut.xopen.xbias.ns vrt#branch tk
+save vdda xdut.xopen.xbias.ns xdut.xopen.xbias.sx vrt#branch tk
 
 * EVERY NODE AT ZERO, SUPPLIES RAMPED
 tran 10n 30u uic
@@ -61,6 +61,16 @@ let t_ramp = vecmax(tbad) * 1e6
 let i_ramp = vfinal / rcorner * 1e6
 set t_ramp = "$&t_ramp"
 set i_ramp = "$&i_ramp"
+set ut = "$&ut"
+
+* SLOPE FACTOR AND START-UP NODE
+* The multiplier's own resistor voltage over UT ln(8) is its effective n, so R drops out. Once the
+* bias runs, sx must sit near VSS, or xmst keeps injecting into vbp and the current climbs.
+meas tran sxfinal avg v(xdut.xopen.xbias.sx) from=25u to=30u
+let n_ramp = vfinal / (ut * ln(8))
+let sx_ramp = sxfinal * 1e3
+set n_ramp = "$&n_ramp"
+set sx_ramp = "$&sx_ramp"
 echo "# floor $&ifloor_ua uA, R $&rcorner Ohm, UT $&ut V"
 
 * VDDA AND VDDD UP, EN RISING
@@ -80,6 +90,9 @@ let late = (after + abs(after)) / 2
 let tbad = late * bad / (bad + 1e-30)
 let t_en = vecmax(tbad) * 1e6
 let i_en = vfinal / $rcorner * 1e6
+meas tran sxfinal avg v(xdut.xopen.xbias.sx) from=27u to=32u
+let n_en = vfinal / ($ut * ln(8))
+let sx_en = sxfinal * 1e3
 
 * WORSE CASE
 let t_start = $t_ramp
@@ -90,8 +103,19 @@ end
 if i_en < i_start
   let i_start = i_en
 end
+let n_start = $n_ramp
+if n_en > n_start
+  let n_start = n_en
+end
+let sx_start = $sx_ramp
+if sx_en > sx_start
+  let sx_start = sx_en
+end
 echo "t_start_us = $&t_start"
 echo "ibias_ua = $&i_start"
-echo "# supplies ramped $t_ramp us, $i_ramp uA; EN rising $&t_en us, $&i_en uA"
+echo "ibias_n = $&n_start"
+echo "startup_sx_mv = $&sx_start"
+echo "# supplies ramped $t_ramp us, $i_ramp uA, n $n_ramp, sx $sx_ramp mV"
+echo "# EN rising $&t_en us, $&i_en uA, n $&n_en, sx $&sx_en mV"
 .endc
 .end

@@ -4,7 +4,7 @@ from .layouts import ARRANGEMENTS, COMMON_CENTROID, Layout
 from .mismatch import PELGROM_HV_PMOS, pair_sigma, pelgrom_pair_sigma
 
 TOTAL_W = 600.0  # um a device
-UNIT_L = 1.0  # um
+UNIT_L = 2.5  # um
 UNIT_COUNTS = (1, 2, 4, 8, 16, 32)
 UNIT_W_RANGE = (10.0, 80.0)  # um, wider units would need fingers
 LCS = (0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1000.0)  # um

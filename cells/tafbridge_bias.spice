@@ -20,7 +20,7 @@ xmst vbp sx vss vss sg13_hv_nmos w=1u l=1u
 
 * SINK LINE, same L and density as the first-stage sinks
 xmp3 vbn vbp vdda vdda sg13_hv_pmos w=80u l=2u
-xmnb vbn vbn vss vss sg13_hv_nmos w=10u l=20u
+xmnb vbn vbn vss vss sg13_hv_nmos w=14.13u l=28.3u
 
 * SECOND-STAGE LOAD LINE
 xmp4 vbl vbp vdda vdda sg13_hv_pmos w=80u l=2u
@@ -31,15 +31,19 @@ xmn3 vbt nb vss vss sg13_hv_nmos w=16u l=8u
 xmpt vbt vbt vdda vdda sg13_hv_pmos w=15u l=4.5u
 
 * NMOS CASCODE GATE
-* Diode stack of a sink replica and a cascode replica, both at their own densities, so the
-* sinks sit at their own VGS, above VDSsat at every temperature.
+* Diode stack of a sink replica and a cascode replica, the cascode's at its own density, so the
+* sinks sit above VDSsat at every temperature. The sink replica runs at half the sinks' density,
+* which lowers vcn and gives the NMOS cascodes the headroom they need at 2.6 V differential output
+* hot, taken from the sinks, which keep about 400 mV.
 xmp5 vcn vbp vdda vdda sg13_hv_pmos w=40u l=2u
-xmr1 vcn vcn rr vss sg13_hv_nmos w=6.7u l=2u
-xmr2 rr rr vss vss sg13_hv_nmos w=5u l=20u
+xmr1 vcn vcn rr vss sg13_hv_nmos w=26.8u l=8u
+xmr2 rr rr vss vss sg13_hv_nmos w=14.15u l=28.3u
 
 * PMOS CASCODE GATE
+* Wide enough that vcp leaves the PMOS cascodes over 100 mV at 2.6 V differential output hot, and
+* narrow enough that the top sources keep over 100 mV cold.
 xmn4 vcp nb vss vss sg13_hv_nmos w=8u l=8u
-xmrp vcp vcp vdda vdda sg13_hv_pmos w=1u l=4u
+xmrp vcp vcp vdda vdda sg13_hv_pmos w=1.35u l=4u
 
 * DISABLE
 * Every line goes to its off rail while en is low.

@@ -27,40 +27,42 @@ xc2yn tapp phb gb1 vss sg13_hv_nmos w=10u l=0.45u
 xc2yp tapp ph gb1 vdda sg13_hv_pmos w=20u l=0.4u
 
 * PAIR A, one instance a unit
-xa1_1 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_2 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_3 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_4 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_5 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_6 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_7 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa1_8 fx1 ga1 sa sa sg13_hv_pmos w=75u l=1u
-xa2_1 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_2 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_3 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_4 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_5 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_6 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_7 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
-xa2_8 fx2 ga2 sa sa sg13_hv_pmos w=75u l=1u
+* 75 um x 2.5 um a unit: the length, not more units, lowers the offset, so the folding nodes keep
+* their capacitance and the output chopper's cascode term does not grow.
+xa1_1 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_2 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_3 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_4 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_5 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_6 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_7 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa1_8 fx1 ga1 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_1 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_2 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_3 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_4 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_5 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_6 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_7 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
+xa2_8 fx2 ga2 sa sa sg13_hv_pmos w=75u l=2.5u
 
 * PAIR B, one instance a unit
-xb1_1 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_2 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_3 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_4 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_5 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_6 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_7 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb1_8 fx1 gb1 sb sb sg13_hv_pmos w=75u l=1u
-xb2_1 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_2 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_3 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_4 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_5 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_6 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_7 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
-xb2_8 fx2 gb2 sb sb sg13_hv_pmos w=75u l=1u
+xb1_1 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_2 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_3 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_4 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_5 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_6 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_7 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb1_8 fx1 gb1 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_1 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_2 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_3 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_4 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_5 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_6 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_7 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
+xb2_8 fx2 gb2 sb sb sg13_hv_pmos w=75u l=2.5u
 
 * SPILL
 * Outputs that start high cut pair B off, and its share of the sinks then exceeds what the CMFB can
@@ -70,9 +72,10 @@ xsp1 fx1 vhi sb sb sg13_hv_pmos w=20u l=1u
 xsp2 fx2 vhi sb sb sg13_hv_pmos w=20u l=1u
 
 * SINKS
-* Low gm/Id and about 900 um2, so their offset stays near 0.2 mV at the input.
-xs1 fx1 vbn vss vss sg13_hv_nmos w=45u l=20u
-xs2 fx2 vbn vss vss sg13_hv_nmos w=45u l=20u
+* Low gm/Id and about 1800 um2, so their offset stays near 0.14 mV at the input. W/L as before, so
+* the bias line's ratio and the stack margins hold.
+xs1 fx1 vbn vss vss sg13_hv_nmos w=63.6u l=28.3u
+xs2 fx2 vbn vss vss sg13_hv_nmos w=63.6u l=28.3u
 
 * CHN at the NMOS cascode sources, NMOS only near ground
 xcnsa fx1 ph y1 vss sg13_hv_nmos w=4u l=0.45u
@@ -81,11 +84,13 @@ xcnxa fx1 phb y2 vss sg13_hv_nmos w=4u l=0.45u
 xcnxb fx2 phb y1 vss sg13_hv_nmos w=4u l=0.45u
 
 * CASCODES
-* 40 um2 each, because CHN and CHP swap them and their mismatch rectifies.
-xcn1 o1 vcn y1 vss sg13_hv_nmos w=20u l=2u
-xcn2 o2 vcn y2 vss sg13_hv_nmos w=20u l=2u
-xcp1 o1 vcp z1 vdda sg13_hv_pmos w=40u l=1u
-xcp2 o2 vcp z2 vdda sg13_hv_pmos w=40u l=1u
+* CHN and CHP swap them, and their threshold difference rectifies into residual offset. The NMOS
+* cascodes give most of it, so they are 640 um2 each, the PMOS 160 um2, both at their old W/L, so
+* their gate lines and stack margins hold.
+xcn1 o1 vcn y1 vss sg13_hv_nmos w=80u l=8u
+xcn2 o2 vcn y2 vss sg13_hv_nmos w=80u l=8u
+xcp1 o1 vcp z1 vdda sg13_hv_pmos w=80u l=2u
+xcp2 o2 vcp z2 vdda sg13_hv_pmos w=80u l=2u
 
 * CHP at the PMOS cascode sources, PMOS only near VDDA
 xcpsa t1 phb z1 vdda sg13_hv_pmos w=8u l=0.4u

@@ -308,8 +308,7 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        capacitance difference come with the redrawn first stage.
    * - R24
      - The worst residual (24.9 uV, ss_hot, seed 10) is about 18 uV from the NMOS cascodes, which
-       the
-       output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
+       the output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
      - serious
      - Larger NMOS cascodes, or the cascodes brought inside the chopping.
      - Not run yet: residual rows and a recorded 100-seed run at the worst corner come with the
@@ -379,8 +378,7 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        five corners.
    * - R33
      - The flow synthesized its own netlist, not the one that every transistor row simulates, and
-       its
-       routed netlist passed a chop runt of 0.26 to 0.6 ns when EN fell while CLK was low. Two
+       its routed netlist passed a chop runt of 0.26 to 0.6 ns when EN fell while CLK was low. Two
        set_multicycle_path lines were refused in every stage.
      - serious
      - The flow places and routes build/seq's Yosys netlist (SYNTH_NETLIST_FILES) with timing-driven
@@ -422,8 +420,7 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - Not run yet: a recorded 100-seed run.
    * - R38
      - Smaller points: an illegal Gray state stuck until EN toggled; the README's CLK-stop figure
-       was
-       35 mV at one sigma; the README's tt column is a worst seed without saying so; the wake plot's
+       was 35 mV at one sigma; the README's tt column is a worst seed without saying so; the wake plot's
        title said schematic; the Monte Carlo record names no commit; the tails are not
        common-centroid; no prBoundary; overlapping zero-size labels; pins 0.7 um apart.
      - minor

@@ -185,12 +185,18 @@ class Row:
 
 
 def pair_row(unit, pattern_row, pair, source, gates, drains, extra):
-    """One row of a pair's common-centroid pattern, with a dummy and a well tie at each end."""
+    """One row of a pair's common-centroid pattern, with a dummy and a well tie at each end.
+
+    A third well tie sits at the row's centre, where it keeps the pattern symmetric: with 2.5 um
+    units the middle of the row would otherwise lie more than 20 um from a tie (LU.a).
+    """
     w, l = unit
     items = [Tie(f"tie_{source}_l", source, w, False),
              Device(f"dummy_{source}_l", "pmosHV", w, l, source, source, source)]
     counts = {"A": 0, "B": 0}
-    for letter in pattern_row:
+    for k, letter in enumerate(pattern_row):
+        if k == len(pattern_row) // 2:
+            items.append(Tie(f"tie_{source}_m", source, w, False))
         side = 1 if letter == "A" else 2
         counts[letter] += 1
         items.append(Device(f"x{pair}{side}_{counts[letter]}", "pmosHV", w, l,
@@ -210,15 +216,16 @@ def build(out):
         raise ValueError(f"{PARTITION}: expected two pattern rows holding both devices' units")
 
     # NMOS ROW: sinks, cascodes, output chopper, input choppers
-    sub = lambda name: Tie(name, "vss", 45.0, True)
+    sub = lambda name: Tie(name, "vss", 80.0, True)
     nmos = [
         sub("ptap_n0"),
-        Device("xs1", "nmosHV", 45, 20, "vss", "vbn", "fx1"),
+        Device("xs1", "nmosHV", 63.6, 28.3, "vss", "vbn", "fx1"),
         sub("ptap_n1"),
-        Device("xs2", "nmosHV", 45, 20, "vss", "vbn", "fx2"),
+        Device("xs2", "nmosHV", 63.6, 28.3, "vss", "vbn", "fx2"),
         sub("ptap_n2"),
-        Device("xcn1", "nmosHV", 20, 2, "y1", "vcn", "o1"),
-        Device("xcn2", "nmosHV", 20, 2, "y2", "vcn", "o2"),
+        Device("xcn1", "nmosHV", 80, 8, "y1", "vcn", "o1"),
+        Device("xcn2", "nmosHV", 80, 8, "y2", "vcn", "o2"),
+        sub("ptap_n2b"),
         Device("xcnsa", "nmosHV", 4, 0.45, "y1", "ph", "fx1"),
         Device("xcnsb", "nmosHV", 4, 0.45, "y2", "ph", "fx2"),
         Device("xcnxa", "nmosHV", 4, 0.45, "y2", "phb", "fx1"),
@@ -236,7 +243,7 @@ def build(out):
     ]
 
     # PMOS ROW ON VDDA: tails, input choppers, top sources, output chopper, cascodes
-    ntap = lambda name: Tie(name, "vdda", 45.0, False)
+    ntap = lambda name: Tie(name, "vdda", 80.0, False)
     pmos = [
         ntap("ntap_p0"),
         Device("xta", "pmosHV", 45, 4.5, "vdda", "vbt", "sa"),
@@ -258,8 +265,8 @@ def build(out):
         Device("xcpsb", "pmosHV", 8, 0.4, "t2", "phb", "z2"),
         Device("xcpxa", "pmosHV", 8, 0.4, "t1", "ph", "z2"),
         Device("xcpxb", "pmosHV", 8, 0.4, "t2", "ph", "z1"),
-        Device("xcp1", "pmosHV", 40, 1, "z1", "vcp", "o1"),
-        Device("xcp2", "pmosHV", 40, 1, "z2", "vcp", "o2"),
+        Device("xcp1", "pmosHV", 80, 2, "z1", "vcp", "o1"),
+        Device("xcp2", "pmosHV", 80, 2, "z2", "vcp", "o2"),
         ntap("ntap_p4"),
     ]
 
