@@ -41,9 +41,10 @@ xmr2 rr rr vss vss sg13_hv_nmos w=14.15u l=28.3u
 
 * PMOS CASCODE GATE
 * Wide enough that vcp leaves the PMOS cascodes over 100 mV at 2.6 V differential output hot, and
-* narrow enough that the top sources keep over 100 mV cold.
+* narrow enough that the top sources keep over 100 mV cold: 1.28 um left the cascodes 95 mV at
+* ss_hot, 1.35 um the top sources 97 mV at ss_cold, and 1.31 um leaves both about 103 mV.
 xmn4 vcp nb vss vss sg13_hv_nmos w=8u l=8u
-xmrp vcp vcp vdda vdda sg13_hv_pmos w=1.35u l=4u
+xmrp vcp vcp vdda vdda sg13_hv_pmos w=1.31u l=4u
 
 * DISABLE
 * Every line goes to its off rail while en is low.
