@@ -57,10 +57,14 @@ layout-png: $(GDS)
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000
 
 # TESTS AND SIGN-OFF
+# At most four runs at a time. On an idle 8-core machine a chop run took 28 CPU-seconds with eight
+# at a time and 22 with four (ff_cold, 6 to 8 seeds, signoff sim): eight take 0.79 times the wall
+# time for 1.28 times the CPU time, and CPU time is what CI is budgeted on.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 test: $(SEQ) $(GDS) $(ROUTED) deps
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tafbridge_fs.toml
-	signoff run signoff/tafbridge.toml
+	signoff run -j $(JOBS) signoff/tafbridge_fs.toml
+	signoff run -j $(JOBS) signoff/tafbridge.toml
 
 clean:
 	rm -rf build
