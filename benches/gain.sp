@@ -12,7 +12,9 @@ vcb chop_bs 0 pulse({vddd} 0 0 {edge} {edge} {duty * period - edge} {period})
 
 xdut inp inn outp outn en_d en_db hold_d hold_db chop_d chop_db vdda 0 tafbridge_core
 
-.options reltol=1e-4
+* trtol=50 lets the step grow sooner after each clock edge, as in the chop bench: half the time
+* points, and gains within 0.004 of the default's at the five corners (design notes).
+.options reltol=1e-4 trtol=50
 .control
 optran 0 1 0 10n 30u 20u
 set wr_singlescale

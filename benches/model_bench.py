@@ -138,7 +138,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save vdda xdut.xopen.xbias.ns enc
-tran 10n 16u
+* steps of up to 100 ns where nothing moves, as in the start-up bench
+tran 10n 16u 0 100n
 let vr = v(vdda) - v(xdut.xopen.xbias.ns)
 let en = v(enc)
 wrdata model_start.txt vr en

@@ -40,7 +40,9 @@ btk tk 0 v = temper
 save vdda xdut.xopen.xbias.ns xdut.xopen.xbias.sx vrt#branch tk
 
 * EVERY NODE AT ZERO, SUPPLIES RAMPED
-tran 10n 30u uic
+* Steps of up to 100 ns where nothing moves: against 10 ns, a fifth of the time points, the same
+* final currents, n and sx, and start-up times within 12 ns at the five corners (design notes).
+tran 10n 30u 0 100n uic
 let rcorner = 0.1 / abs(i(vrt)[length(time) - 1])
 let ut = 8.617333e-5 * (v(tk)[0] + 273.15)
 * The multiplier sets n UT ln(8) across R, with n of 1.3 to 1.5 in weak inversion and more in
@@ -79,7 +81,7 @@ echo "# floor $&ifloor_ua uA, R $&rcorner Ohm, UT $&ut V"
 alterparam v0=1
 alterparam en0=0
 reset
-tran 10n 32u
+tran 10n 32u 0 100n
 let vr = v(vdda) - v(xdut.xopen.xbias.ns)
 meas tran vfinal avg vr from=27u to=32u
 let low = $vfloor - vr
