@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from run_time import RecordError, read_cpu_minutes
+
 BENCH = "chop"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 # ngspice's words for a run that stopped: a collapsed step, an aborted analysis or an error line
@@ -27,10 +29,6 @@ class Figure:
 
 FIGURES = (Figure("residual_uv", "Residual offset", "uV", 30.0, 10.0, True),
            Figure("ripple_mvpp", "Ripple", "mV", 100.0, 40.0, False))
-
-
-class RecordError(Exception):
-    pass
 
 
 @dataclass
@@ -189,18 +187,6 @@ def render(corners, commit, command, cpu_minutes):
 
 {failed}
 """
-
-
-def read_cpu_minutes(path):
-    """User plus system seconds from /usr/bin/time -f '%U %S', on its last line: time puts the
-    command's failing exit status on a line ahead of it."""
-    if path is None:
-        return None
-    try:
-        user, system = map(float, Path(path).read_text().splitlines()[-1].split())
-    except (OSError, ValueError, IndexError):
-        raise RecordError(f"{path} does not hold the user and system seconds") from None
-    return (user + system) / 60
 
 
 def main(argv=None):
