@@ -18,8 +18,8 @@ vcb2 chop_bs1 0 pulse(0 {-vddd} {t_hi} {edge} {edge} {duty_hi * period - edge} {
 * EDGE BREAKPOINTS
 * These sources drive nothing. Their corners cut every clock edge into quarters, so the step through
 * the level shifters' switching restarts at a tenth of a quarter edge after each one. With breakpoints
-* only at the edges' ends, trtol=50 let the step reach 0.9 ns inside an edge, and one seed stalled
-* where the chopper level shifter flips (design notes).
+* only at the edges' ends, trtol=50 let the time points inside an edge lie up to 1.0 ns apart, and
+* one seed stalled inside an edge (design notes).
 vbk1 bk1 0 pulse(0 1 0 {edge / 4} {edge / 4} {edge / 4} {period} 7)
 vbk2 bk2 0 pulse(0 1 {duty_lo * period} {edge / 4} {edge / 4} {edge / 4} {period} 7)
 vbk3 bk3 0 pulse(0 1 {t_hi} {edge / 4} {edge / 4} {edge / 4} {period})

@@ -610,3 +610,239 @@ cells, an EN buffer and hold delay cells) was not the netlist that every transis
   gate's setup check is taken against the rising edge before the latch opens, and the routed setup
   slack read -2500 ns (OpenSTA on the routed netlist: 2499.46 ns with them, -2500.54 without). They
   stay, with a comment that says so.
+
+Ripple over the raw offset's distribution (R25, R40, R44)
+---------------------------------------------------------
+
+The ripple row held only on its 20 fixed seeds. At ff_cold the ripple grows about 0.1 mV per uV of
+raw offset, and the raw offset sigma was 460 uV (200 seeds pooled, R37), so 100 mV was reached at
+about 1.0 mV, 2.2 sigma. The ripple3s bench (below) on that design, at a raw offset of 1.38 mV (three
+times 460 uV), gave 108.9 mV at tt, 88.0 mV at ss_hot and 135.3 mV at ff_cold.
+
+- Row: ripple_3sigma holds the ripple at three times the raw offset sigma to at most 100 mV at every
+  corner. The sigma comes from the record of ``make offset100`` (100 seeds of the offset bench at tt,
+  extracted first stage, doc/offset100.rst), which writes it into benches/offset_sigma.sp. The
+  ripple3s bench runs with mismatch off, where the circuit is symmetric and its own offset is the
+  layout's few uV, and puts a DC current between the folding nodes fx1 and fx2, ahead of the output
+  chopper, where CHN moves it to the chopper frequency as it does the pairs' and sinks' offset. Two
+  operating-point passes with the choppers held scale the current until the offset referred to the
+  input is three sigmas (within 0.1%). The chopped transient then reads the ripple as the chop bench
+  does. How only the offset's part is scaled: the clock's own coupling, the ripple with mismatch off,
+  is in the run once and unscaled, and only the injected offset is set to three sigmas. A ripple
+  scaled from a seed's run would scale the clock's part with it.
+- The levers, weighed before building:
+
+  - A bandwidth that follows the clock (a bias whose transconductance a capacitor switched at f_ch
+    sets, so that f_cl is a capacitor ratio times f_ch) would remove the 1.54 spread of f_cl that
+    rppd and cap_cmim give over the corners, and would let f_cl sit at about 40 kHz everywhere. But
+    the bias then needs CLK to start: today it starts with EN, about 1.2 us, and the sequencer's
+    release waits for the 2nd CLK edge (5 to 10 us); a switched-capacitor bias would settle only
+    after several CLK periods, on a wake-up whose worst corner already used 40.2 us of its 60 us. The
+    bias also feeds the CMFB and the cascode lines, so a stopped clock would move every operating
+    point, and its switches inject charge at f_ch, the frequency of the ripple the row judges.
+    Nor does it change the ripple at a given f_cl and offset: at ff_cold, 100 mV at 1.38 mV needs
+    f_cl at most about 47 kHz whatever sets it.
+  - A lower raw offset moves the three-sigma point itself and the ripple with it (about linearly),
+    keeps the topology, the start-up and the wake-up, and lowers the ripple of every seed at every
+    corner. Its costs are area, the folding nodes' capacitance where the sinks grow (which raises
+    the cascode term of the residual, below), and noise where a longer pair leaves weak inversion.
+
+  Built: the lower raw offset. The budget of the landed design gave pairs A and B 39% of the
+  variance each, the sinks 18% and the top sources 4% (the architecture's raw offset budget).
+- Pairs: eight units of 75 um by 2.5 um, as the budget tool chooses at UNIT_L = 2.5 um (budget
+  tool's prediction 313 uV), in place of 1 um. Longer units rather than more units keep the number of
+  drains on the folding nodes, and so their junction capacitance, and keep the drawn pattern.
+- Sinks: twice the area at the same W/L (63.6 um by 28.3 um), so the bias line's ratio and the stack
+  margins hold; the bias's sink line (xmnb) follows at the same L and density.
+- Top sources: twice the area was tried and gave a common-mode phase margin of 42.2 deg, under the
+  45 deg limit, so they stay as they were.
+- Result (make offset100, extracted first stage, 100 seeds at tt, on 27ee7c3 and again on 380c531):
+  302.0 uV +- 21.5 uV, so three sigmas are 906 uV. ripple_3sigma: 51.5 mV (ss_hot) to 79.0 mV
+  (ff_cold), and on the locked seeds the ripple row's worst fell from 74.7 mV to 54.6 mV;
+  crossing_dm 37.2 kHz (ss_hot) to 59.2 kHz (ff_cold), against 42.1 to 67.9 kHz before (clean-clone
+  runs of 31f4888, 8cc3662 and 0fab642). Noise at ss_hot rose from 26.8 to 28.9 nV/rtHz (limit 30).
+  Both fit a lower pair gm at the same current, as the longer units run closer to moderate
+  inversion; the lower bandwidth lowers the ripple further.
+- Over 100 seeds (make chop100 on {C100}, doc/chop100.rst, extracted first stage): the worst ripple
+  is 69.5 mV at ff_cold (seed 79) and 43.7 mV at ss_hot, none over 100 mV, against 2 of 99 over
+  100 mV at ff_cold on b2d9bc0; 11 seeds at ff_cold and 1 at ss_hot are over the 40 mV stretch.
+
+Residual offset from the NMOS cascodes (R24)
+--------------------------------------------
+
+The worst residual of the locked seeds was 24.9 uV (ss_hot, seed 10), about 18 uV of it from the
+NMOS cascodes xcn1 and xcn2: 5.2 uV per mV of their threshold difference, 1.15 uV per mV for the
+PMOS cascodes (R24).
+
+- Mechanism: CHN sits between the folding nodes fx1, fx2 and the cascode sources y1, y2. The
+  cascodes hold y1 and y2 at vcn minus their own VGS, so a threshold difference dVt between them is
+  a voltage difference between y1 and y2, and at every chopper edge each folding node is switched from
+  one to the other. Each edge moves C_fx dVt of charge, with a sign that follows the chopper phase,
+  so the output chopper turns it into a DC current of about 2 f_ch C_fx dVt, an offset of that over
+  the pairs' gm. The term is C_fx times dVt.
+- Cascodes inside the chopping would remove the term: CHN and CHP would move to o1 and o2, the
+  first stage's high-impedance, Miller-compensated outputs. Their charge injection and clock
+  feedthrough would then land on the nodes with the highest impedance in the loop, the term this
+  design keeps at the low-impedance cascode sources, and the switches' resistance would enter the
+  Miller loop. It is a new topology with new terms of its own to analyse.
+- Larger cascodes: dVt falls as one over the square root of the area, so sixteen times the area
+  quarters it, at the same W/L, so that VDSsat, the gate line and the stack margins stay (438 mV of
+  NMOS cascode margin at ss_hot before). Their gate capacitance sits on vcn and on y1, y2, which the
+  cascodes drive at 1/gm, not on the folding nodes. The folding nodes' capacitance still grows with
+  the larger sinks, so the net gain is less than four.
+- Built: the larger cascodes, NMOS 80 um by 8 um (sixteen times the area), PMOS 80 um by 2 um (four
+  times). Result: residual_offset at most 8.55 uV (ss_hot, seed 19) against 24.9 uV before, so
+  residual_stretch is met on the locked seeds (clean-clone runs of 31f4888, 8cc3662 and 0fab642).
+  Over 100 seeds at ff_cold and ss_hot (make chop100 on {C100}) the worst is 9.45 uV (ss_hot, seed
+  37), with none over 10 uV; the mean is +2.5 uV at ff_cold and +2.8 uV at ss_hot, close to the
+  +2.68 uV that the layout gave with mismatch off (R23).
+
+Start-up that never lets go (R34)
+---------------------------------
+
+bias_current had only a minimum, so a start-up device held on passed: xmsn's gate tied to VSS leaves
+node sx at VDDA, and xmst keeps injecting into vbp, 23.7 uA at tt, 8.6 times nominal.
+
+- Fix: bias_current gets a maximum of 8 uA, about twice the highest healthy corner (1.93 uA at
+  ss_cold to 4.19 uA at ff_hot, the same in both of the start-up bench's cases). bias_n holds the
+  multiplier's resistor voltage over UT ln(8), which does not depend on R, to at most 4 (2.08 to
+  2.22 healthy). startup_release holds sx's final level to at most 200 mV (9.2 to 21.5 mV healthy;
+  at 200 mV on its gate xmst passes 0.94 nA at ff and 125 C, a thousandth of the floor there).
+- The fault startup_held (that gate tied to VSS, tests/faults/startup_held.patch) gave 19.3 to 29.6
+  uA, n of 12.6 to 26.0 and sx at VDDA at the five corners (signoff sim of the start-up bench on a
+  patched copy). It is planted once, aimed at bias_current (CI time on a slower machine, below).
+
+Headroom at full swing (R36)
+----------------------------
+
+``make margins`` judged the first stage's stacks with the bridge balanced only. It now also puts
+2.4 V and 2.6 V of differential output either way (bridge at 24 and 26 mV), judges every stack's
+worse device at each, and lists every stack under 100 mV.
+
+- The sink replica in the bias runs at half the sinks' density, which lowers vcn: the NMOS cascodes
+  keep 253.4 mV at ss_hot and 2.6 V, taken from the sinks, which keep at least 393.3 mV (ff_hot).
+- The PMOS cascode gate's diode xmrp sets vcp, which divides the room between the PMOS cascodes and
+  the top sources: 1.35 um left the top sources 96.9 mV at ss_cold, 1.28 um left the cascodes 95.3 mV
+  at ss_hot and 2.6 V, and 1.31 um leaves 102.6 mV and 103.9 mV. Every stack now has at least 100 mV
+  at every corner and swing (doc/stack_margins.rst, make margins on f68295d). Both keep only about
+  3 mV over 100 mV; a redesign that wants more would lower the top sources' VDSsat (243 mV at
+  ss_cold).
+- The second stage is outside the target. With its common source and sink added to a copy of the
+  margins bench, at 2.4 V differential (0.3 V from each rail a side at 3.0 V) both leave saturation
+  at ss_hot (-193 and -161 mV) and nearly at ss_cold (+23 and +1.5 mV), while the loop still puts
+  the output within 0.05% of 2400 mV. At the architecture's swing of 0.9 to 2.1 V a side they keep at
+  least 439 mV. This stands on the pending list as second_stage_swing.
+
+Stretch rows: what sets them, and three attempts each
+-----------------------------------------------------
+
+ripple_stretch holds the ripple of the locked seeds to 40 mV and residual_stretch their residual
+offset to 10 uV, at every corner. They gate nothing.
+
+- What sets the ripple: the chopped offset current of the first stage integrates on the Miller
+  capacitors for half a chopper period, so the output triangle is about pi times 100 times f_cl / f_ch
+  times the raw offset: 93 mV a mV at ff_cold (f_cl 59 kHz), close to the 0.1 mV a uV measured there
+  on b2d9bc0. 40 mV on the worst locked seed needs f_cl or that seed's raw offset lowered by the ratio
+  of 40 mV to its ripple. f_cl cannot fall much: crossing_dm is 37.2 kHz at ss_hot against its 30 kHz
+  floor, and the passives spread it by about 1.6 over the corners. The raw offset falls as one over
+  the square root of the pairs' and sinks' area.
+- What sets the residual: the cascodes' term above (C_fx times their threshold difference), the
+  layout's unequal clock coupling (a few uV of one sign with mismatch off, R23), and the clock's duty
+  error (0.2% of the raw offset for each 0.1% of it: at the bench's 0.2%, 1.2 uV at one sigma of
+  raw offset and 3.6 uV at three).
+- Ripple, attempt 1, the change as landed (pair units of 2.5 um, sinks of twice the area): 54.6 mV
+  at ff_hot, seed 17 (clean-clone runs of 31f4888, 8cc3662 and 0fab642, extracted first stage), 8 of
+  100 values over 40 mV. Fell short: the raw offset fell by about a third, and the worst seed still
+  carries 1.37 times the stretch.
+- Ripple, attempt 2, attempt 1 with the Miller capacitors at 66.5 um square (1.23 times the area):
+  45.2 mV at ff_hot, seed 17, 3 values over 40 mV, with crossing_dm down to 30.35 kHz at ss_hot
+  (signoff sim of chop and loop at the five corners, extracted first stage, not committed). Fell
+  short, and leaves the crossing 0.35 kHz above its floor, so it was not kept.
+- Ripple, attempt 3, attempt 1 with pairs of 16 units (twice the area): 47.9 mV at ff_hot, seed 4,
+  5 values over 40 mV; raw offset sigma 203 to 224 uV over the 30 seeds against 253 to 263 uV for
+  attempt 1 on the same view; crossing_dm 41.0 to 66.1 kHz against 37.3 to 59.3 kHz; noise 27.2
+  nV/rtHz at ss_hot (signoff sim --schematic at the five corners, not committed, because the drawn
+  pattern has eight units; attempt 1 on the schematic gives 37.9 mV at ff_hot, seed 9). Fell short:
+  the wider pairs raise gm and with it f_cl by about 1.1 times, which eats part of the lower offset,
+  and the added units give every seed new draws. On the schematic attempt 1 itself meets the row,
+  which shows how much the 20 seeds' draws, not the design alone, decide it.
+- Residual, attempt 1, NMOS cascodes of four times the old area (40 um x 4 um) with the rest as
+  landed: 12.5 uV at ss_hot, seed 3, 5 of 100 values over 10 uV (signoff sim of chop at the five
+  corners, extracted first stage redrawn with those cascodes, not committed). Fell short: a
+  quarter of the threshold difference's variance is not enough beside the larger folding nodes.
+- Residual, attempt 2, NMOS cascodes of sixteen times the area, as landed: 8.55 uV at ss_hot, seed
+  19, none over 10 uV (clean-clone runs of 31f4888, 8cc3662 and 0fab642). Met.
+- Residual, attempt 3, attempt 2 with the Miller capacitors at 1.23 times the area (ripple attempt
+  2's run): 8.47 uV at ss_hot, seed 19. Met as well, but the capacitors barely move the residual,
+  which fits a residual made at the chopper edges rather than by the loop's bandwidth.
+- Best figures: ripple_stretch 45.2 mV (attempt 2, not landed; 54.6 mV as landed), residual_stretch
+  8.47 uV (attempt 3, not landed; 8.55 uV as landed).
+
+Chop bench stall on one seed at ff_cold
+---------------------------------------
+
+Of 100 seeds of the chop bench at ff_cold on b2d9bc0, seed 90 stopped with 'timestep too small' at
+50.0019 us on node en_d. Rerun alone on b2d9bc0 (seed 90, ff_cold, extracted first stage), it stops
+there again, after 29.7 CPU-seconds.
+
+- Cause: the deck had breakpoints only at the ends of each 5 ns clock edge, and with trtol=50 the
+  step grows quickly inside an edge: on seed 1 of the same run the largest gap between time points
+  inside an edge was 1.0 ns. The collapse came inside the edge at 50 us, where the level shifters
+  flip, on a node of the enable level shifter's input (en_d). Why this seed's draws in particular
+  made the step collapse was not traced further.
+- Fix (benches/chop.sp): four sources that drive nothing cut every clock edge into quarters, so
+  ngspice restarts its step small at a breakpoint every 1.25 ns inside each edge (largest gap inside
+  an edge 0.75 ns on seed 90). The same deck on b2d9bc0, seed 90, then ran to the end (31.5
+  CPU-seconds): 4.41 uV of residual and 66.6 mV of ripple. The ripple3s bench, which has the same clock, has the same sources. The seed was not
+  changed and no tolerance was loosened.
+
+CI time on a slower machine
+---------------------------
+
+The clean-clone run of ``.ci/run`` at 31f4888 (this change's circuits, ripple_3sigma and its bench,
+the start-up rows and two start-up faults) ended SIGNOFF PASS on both configurations but took 33 min
+22 s and 194.4 CPU-minutes, where af98f3e had taken 82.1 on the machine of an earlier session. The
+new rows and faults are a small part of it: summed over the run folders, ripple3s took 4.2 minutes
+and startup 4.0, against chop 53.2, wake 32.0, model 24.1, gain_match 13.9 and supply 11.6.
+
+- Cause: the machine. The same benches on e4982fb and on this change, side by side on this
+  machine, took about the same CPU time: wake at tt 263 and 271 CPU-seconds, chop at ff_cold 25.7
+  and 27.0 a run, gain_match at tt 16.9 and 16.8 for two seeds, offset at tt 12.5 and 11.6 for two
+  seeds. So the design change is not the cause. A chop run of e4982fb took 17.7 CPU-seconds alone,
+  and of this change 22 with four at a time and 28 with six or eight (ff_cold, signoff sim, 2 to 8
+  seeds): with more than four simulations at a time each one runs slower, and its CPU time grows
+  with it.
+- Fix, first part: ``make test`` runs at most four simulations at a time (JOBS in the Makefile),
+  which costs about 1.26 times the wall time on 8 cores, and the start-up fault is planted once,
+  aimed at bias_current, which it fails at every corner (a second entry, on startup_release, had
+  rerun the start-up bench at five corners). The clean-clone run of 8cc3662 took 45 min 22 s and
+  156.5 CPU-minutes, every figure equal to 31f4888's: still over 150.
+- Fix, second part, fewer time points where the figures allow it. The start-up bench and the model
+  bench's start-up deck stepped at most 10 ns through 30 us (16 us) in which little moves; with up to
+  100 ns they take a fifth of the time points (3335 and 3511 against 635 to 845 a case), with the
+  same final currents, n and sx, and start-up times within 12 ns at the five corners, and the model
+  bench's figures at tt and ss_cold unchanged in every printed digit. The gain and supply benches
+  take trtol=50, which the chop bench already had: half and 0.57 times the time points, gains within
+  0.004 and currents within 0.1 uA (enabled) and 0.001 uA (disabled) at the five corners (signoff
+  sim, extracted first stage, against the run of 8cc3662).
+- Tried and not kept: trtol=50 in the wake circuit, which the wake and model benches share, stopped
+  the wake bench at ss_cold with 'timestep too small' on node en at 5.0 us, the EN edge.
+- Result: the clean-clone run of 0fab642 ended SIGNOFF PASS on both configurations in 37 min 42 s
+  and 126.0 CPU-minutes (127.7 from /proc/stat), with every figure as in 8cc3662's run but for those
+  three benches' own (start-up times within 12 ns, dc_gain within 0.004, supply currents within
+  0.1 uA). Summed over its run folders: chop 34.8 minutes, wake 23.2, model 17.2, gain_match 8.0,
+  supply 6.0, offset 5.5, runt 4.8, gain 2.5, ripple3s 2.0; the faults' runs 13.1.
+
+Raw offset statements (R37)
+---------------------------
+
+The README said that the raw offset sigma rose from 354 uV on the schematic to 460 uV with the
+extracted first stage, and looked for a term of the layout behind it. 100 seeds of each view gave 495
+uV extracted and 425 uV on the schematic, not significantly different (R37): the 30 fixed seeds had
+drawn other numbers in the two netlists, because Magic orders the devices differently, the eight
+dummies draw numbers of their own, and as and ad select another branch of the kit's mismatch model.
+A seed is not the same part in two netlists.
+
+- Fix: a sigma is quoted only from a recorded run of 100 seeds or more (``make offset100``,
+  doc/offset100.rst, which names its commit), and views are compared only by such runs, never seed by
+  seed. The README now says so; these notes held no such statement.

@@ -310,16 +310,22 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - The worst residual (24.9 uV, ss_hot, seed 10) is about 18 uV from the NMOS cascodes, which
        the output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
      - serious
-     - Larger NMOS cascodes, or the cascodes brought inside the chopping.
-     - Not run yet: residual rows and a recorded 100-seed run at the worst corner come with the
-       ripple and residual redesign.
+     - NMOS cascodes of sixteen times the area (80 um x 8 um) and PMOS cascodes of four times (80 um
+       x 2 um), at their old W/L; the cascodes stay outside the chopping (design notes: residual
+       offset from the NMOS cascodes).
+     - Run in CI on clean clones of 31f4888, 8cc3662 and 0fab642: residual_offset at most 8.55 uV
+       (ss_hot, seed 19), so residual_stretch is met on the locked seeds. make chop100 on 100 seeds
+       at ff_cold and ss_hot: doc/chop100.rst.
    * - R25
-     - The ripple row passes only because the 20 fixed seeds hold no large raw offset. ff_cold
-       seed 59 (1.46 mV) gives 145.5 mV, and about 3% of parts fail at ff_cold.
+     - The ripple row passes only because the 20 fixed seeds hold no large raw offset. ff_cold seed
+       59 (1.46 mV) gives 145.5 mV, and about 3% of parts fail at ff_cold.
      - serious
-     - Ripple held at three times the recorded raw offset sigma, with a lower raw offset or a
-       bandwidth that follows the clock.
-     - Not run yet: the 3-sigma ripple row and a recorded 100-seed chop run.
+     - A lower raw offset: pair units of 2.5 um in place of 1 um, sinks of twice the area. The row
+       ripple_3sigma holds the ripple at three times the sigma of the 100-seed record (design notes:
+       ripple over the raw offset's distribution).
+     - Run in CI on clean clones of 31f4888, 8cc3662 and 0fab642: ripple_3sigma 51.5 to 79.0 mV
+       (ff_cold) at 906 uV; ripple on the locked seeds at most 54.6 mV. make offset100 (302.0 uV)
+       and make chop100 recorded in doc/.
    * - R26
      - LVS merges the pair units, so a missing end dummy or a clustered pattern passes every check.
      - serious
@@ -394,8 +400,11 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
    * - R34
      - bias_current has only a minimum, so a start-up device that never lets go passes.
      - minor
-     - A maximum on the final bias current and on the start-up node's final level.
-     - Not run yet: the held-on start-up fault, caught by the start-up rows.
+     - bias_current has a maximum of 8 uA; bias_n (at most 4) and startup_release (sx at most 200
+       mV) check the start-up branch's final state.
+     - Run in CI on clean clones of 31f4888, 8cc3662 and 0fab642: bias_current 1.93 to 4.19 uA,
+       bias_n at most 2.22, startup_release at most 21.5 mV; the fault startup_held (xmsn's gate on
+       VSS) caught by bias_current at 19.3 to 29.6 uA.
    * - R35
      - The wake, function and supply rows run without mismatch, so a chopper that never starts
        passes every whole-circuit row.
@@ -407,26 +416,34 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        (the core's chop inputs tied to the rails) caught by model_ripple. By hand it gave READY
        gains of 102.64 and 94.80 and ripple errors of 3e5 and 8.5e5 %.
    * - R36
-     - The PMOS cascode margin at ff_hot falls to 59 mV at 2.6 V differential, and the margins
-       bench looks only at balance.
+     - The PMOS cascode margin at ff_hot falls to 59 mV at 2.6 V differential, and the margins bench
+       looks only at balance.
      - minor
-     - Margins at full swing as well.
-     - Not run yet: ``make margins`` at full swing.
+     - make margins judges every first-stage stack balanced and at 2.4 V and 2.6 V differential
+       either way, and lists each under 100 mV; the sink replica at half density and the PMOS
+       cascode gate's diode at 1.31 um give every stack 100 mV.
+     - make margins on f68295d (doc/stack_margins.rst): no stack under 100 mV; least 102.6 mV (top
+       sources, ss_cold) and 103.9 mV (PMOS cascodes, ss_hot at 2.6 V). The second stage's swing
+       stands on the pending list.
    * - R37
      - The raw offset "rose" from 354 to 460 uV with extraction only because the draws moved: 100
        seeds each give 495 uV extracted and 425 uV schematic, not significantly different.
      - minor
-     - Both statements corrected, sigma compared between views only over 100 seeds or more.
-     - Not run yet: a recorded 100-seed run.
+     - The README states the sigma from the 100-seed record and says that the earlier statement was
+       wrong and why; sigma statements come only from 100 seeds or more, never from views compared
+       seed by seed. The design notes made no such statement.
+     - make offset100 on 27ee7c3 and 380c531 (doc/offset100.rst): 302.0 +- 21.5 uV at tt, extracted
+       first stage.
    * - R38
      - Smaller points: an illegal Gray state stuck until EN toggled; the README's CLK-stop figure
-       was 35 mV at one sigma; the README's tt column is a worst seed without saying so; the wake plot's
-       title said schematic; the Monte Carlo record names no commit; the tails are not
+       was 35 mV at one sigma; the README's tt column is a worst seed without saying so; the wake
+       plot's title said schematic; the Monte Carlo record names no commit; the tails are not
        common-centroid; no prBoundary; overlapping zero-size labels; pins 0.7 um apart.
      - minor
-     - Mended here: the illegal count (R31), the CLK-stop figure (46 mV, from the 460 uV sigma), the
-       tt column, the plot's title. The layout points come with the redrawn first stage, and the
-       Monte Carlo record's commit with its next run.
+     - Mended here: the illegal count (R31), the CLK-stop figure (46 mV from the 460 uV sigma, and
+       since the lower raw offset 30 mV from the 302 uV of the 100-seed record), the tt column, the
+       plot's title. The layout points come with the redrawn first stage, and the Monte Carlo
+       record's commit with its next run.
      - seq_tb's illegal-count case; the README. The layout points are not run yet.
    * - R39
      - With CLK stopped after READY, READY stays high while the output moves by -26 to +52 mV.
@@ -437,9 +454,11 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - A ripple row pinned at a 1.4 mV raw offset cannot keep margin at both ff_cold and ss_hot by
        lowering the bandwidth, because the passives alone spread f_cl by 1.54.
      - serious
-     - The row holds the ripple at three times a recorded raw offset sigma; the levers are a lower
-       raw offset and a bandwidth that follows the clock. crossing_dm stays 30 to 100 kHz.
-     - Not run yet: the 3-sigma ripple row at every corner with crossing_dm.
+     - The row holds the ripple at three times the recorded sigma, with the offset injected inside
+       the chopping and mismatch off, so only the offset's part is scaled. Lever built: the lower
+       raw offset; the bandwidth that follows the clock was weighed and not built (design notes).
+     - Run in CI on clean clones of 31f4888, 8cc3662 and 0fab642: ripple_3sigma met at all five
+       corners (at most 79.0 mV, ff_cold), crossing_dm 37.2 to 59.2 kHz.
    * - R41
      - A divider drawn only into the models configuration is never judged by DRC or LVS.
      - serious
@@ -456,8 +475,10 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - CPU time printed by .ci/run: the clean-clone run of 83f87ae, with ``make``, the model's
        mismatch row and its fault, the routed sequencer, the runt row and its fault, took 16 min 57
        s and 84.8 CPU-minutes on an otherwise idle machine, and of af98f3e 16 min 11 s and 82.1
-       CPU-minutes with every figure equal. The machine's own CPU count over that run, from
-       /proc/stat, gave the same 82.1.
+       CPU-minutes with every figure equal. On the machine of a later session the same kind of run
+       costs about twice as much: 31f4888 took 194.4 CPU-minutes, and 0fab642, with at most four
+       simulations at a time and fewer time points in the start-up, gain and supply benches, 37 min
+       42 s and 126.0 CPU-minutes (127.7 from /proc/stat).
    * - R43
      - The stdcells' Verilog has zero delays, so no gate-level Icarus run shows the EN-fall runt;
        timing EN to chop against chop's 1000 ns output delay reads -991 ns; and returning every
@@ -473,8 +494,10 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - Every resize, added device or redraw gives the fixed seeds new draws, and a fresh set fails
        the ripple row at ff_cold about half the time.
      - serious
-     - The ripple change lands first, and the first stage is redrawn once after the circuit change.
-     - Not run yet: the locked ripple row at ff_cold after each change.
+     - The circuit change landed first and alone; the redraw of the first stage is the next work.
+       The layout followed the new sizes with the present script.
+     - Run: the locked ripple row at ff_cold after the change, in CI on clean clones of 31f4888,
+       8cc3662 and 0fab642 (53.6 mV at worst, seed 17).
    * - R45
      - The clock monitor as first planned could not drop READY with CLK stopped, had no 3.3 V clock,
        and would trip on every wake-up.

@@ -37,10 +37,14 @@ currents meet at the folding nodes, where CHN and CHP demodulate the signal and 
 pairs, the sinks and the top sources up to the chopper frequency. In steady state gm_B times the tap
 voltage equals gm_A times the input, so the gain is gm_A / gm_B times 100. The tails of both pairs come
 from one mirror and are large (45 um x 4.5 um each), because chopping does not average their ratio.
+Each pair device is eight units of 75 um x 2.5 um, and the sinks and cascodes are large too, because
+the raw offset sets the chopper ripple and the cascodes' mismatch sets the residual offset (design
+notes: ripple over the raw offset's distribution, residual offset from the NMOS cascodes).
 
 The chopped offset appears at the output as a triangle at 200 kHz, which an average over whole chopper
-periods removes. The closed-loop bandwidth (about 54 kHz at the typical corner) is chosen so that the
-output settles in time while this triangle stays under the ripple limit.
+periods removes. The closed-loop bandwidth (about 47 kHz at the typical corner, 37 to 59 kHz over the
+corners) is chosen so that the output settles in time while this triangle stays under the ripple
+limit at three times the raw offset's sigma.
 
 ## Ports
 
@@ -96,55 +100,68 @@ Two rules follow from this, and the user of the IP must keep both:
 - EN must be low while VDDD comes up. EN is the sequencer's only reset, so a sequencer powered up
   with EN high starts from an unknown state.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
-  phase and the output carries 100 times the raw offset (about 46 mV at one sigma, from the raw offset
-  sigma of 460 uV) while READY stays high.
+  phase and the output carries 100 times the raw offset (about 30 mV at one sigma, from the raw offset
+  sigma of 302 uV in the 100-seed record, doc/offset100.rst) while READY stays high.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 83f87ae on 2026-12-26, which
-ran `make` and `make test` and ended SIGNOFF PASS on both configurations (16 min 57 s, 84.8
-CPU-minutes). A second clean-clone run, of af98f3e (documents and a shared SPICE writer that writes
-the same netlists), gave every figure equal in 16 min 11 s and 82.1 CPU-minutes. In
-signoff/tafbridge.toml every transistor row simulates the first stage as extracted from its GDS
-(capacitance only), with the other blocks on their schematics and 20 fF on each net between blocks;
-that view is named "extracted first stage" below. The corners are tt, and ss and ff
-at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed mismatch
-seeds, and for them the tt column gives the worst seed at tt, named in brackets. The datasheet
-(doc/datasheet.md) carries every row with its minimum, typical and maximum, written from the same
-run by `make datasheet`.
+The figures come from one run of `.ci/run` on a clean clone of commit 0fab642 on 2026-12-26, which
+ran `make` and `make test` and ended SIGNOFF PASS on both configurations (37 min 42 s, 126.0
+CPU-minutes). Two earlier clean-clone runs of the same circuits, of 31f4888 and 8cc3662, also ended
+SIGNOFF PASS; they differ only where 0fab642 coarsened the time steps of the start-up, gain and
+supply benches (design notes, CI time on a slower machine), by at most 12 ns, 0.004 and 0.1 uA. In signoff/tafbridge.toml every transistor row simulates the first stage as
+extracted from its GDS (capacitance only), with the other blocks on their schematics and 20 fF on
+each net between blocks; that view is named "extracted first stage" below. The corners are tt, and
+ss and ff at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed
+mismatch seeds, and for them the tt column gives the worst seed at tt, named in brackets. The
+datasheet (doc/datasheet.md) carries every row with its minimum, typical and maximum, written from
+the same run by `make datasheet`.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 459.6 uV (sigma of 30 seeds) | 459.6 uV | tt, 30 seeds | extracted first stage |
-| residual_offset | -30 to 30 uV | 21.7 uV (seed 10 of 20) | 24.9 uV | ss_hot, seed 10 of 20 | extracted first stage |
-| ripple | at most 100 mV | 61.1 mV (seed 4 of 20) | 74.7 mV | ff_cold, seed 4 of 20 | extracted first stage |
-| wakeup | at most 60 us | 36.7 us | 40.2 us | ss_hot | extracted first stage |
-| noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 21.1 nV/rtHz | 26.8 nV/rtHz | ss_hot | extracted first stage |
-| dc_gain | 98.5 to 101.5 | 100.15 | 100.19 | ss_hot | extracted first stage |
-| supply_current | at most 600 uA, at tt | 229.1 uA | (tt only) | tt | extracted first stage |
-| function_tt | 98.5 to 101.5 | 100.18 | (tt only) | tt | extracted first stage |
-| function | 98.5 to 101.5 | 100.18 | 100.22 | ss_hot | extracted first stage |
-| stability_dm | at least 60 deg | 88.9 deg | 88.7 deg | ff_cold | extracted first stage |
-| stability_cm | at least 45 deg | 57.8 deg | 53.2 deg | ff_hot | extracted first stage |
-| bias_startup | at most 10 us | 1.14 us | 1.35 us | ss_hot | extracted first stage |
-| model_agreement | at most 10% | 0.75% | 1.25% | ss_cold | model against the extracted first stage |
+| offset_raw_sigma | at most 800 uV | 318.2 uV (sigma of 30 seeds) | 329.0 uV | ss_hot, 30 seeds | extracted first stage |
+| residual_offset | -30 to 30 uV | 7.04 uV (seed 19 of 20) | 8.55 uV | ss_hot, seed 19 of 20 | extracted first stage |
+| ripple | at most 100 mV | 44.6 mV (seed 17 of 20) | 54.6 mV | ff_hot, seed 17 of 20 | extracted first stage |
+| wakeup | at most 60 us | 38.5 us | 42.4 us | ss_hot | extracted first stage |
+| noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 22.8 nV/rtHz | 28.9 nV/rtHz | ss_hot | extracted first stage |
+| dc_gain | 98.5 to 101.5 | 100.21 | 100.31 | ss_hot | extracted first stage |
+| supply_current | at most 600 uA, at tt | 228.9 uA | (tt only) | tt | extracted first stage |
+| function_tt | 98.5 to 101.5 | 100.23 | (tt only) | tt | extracted first stage |
+| function | 98.5 to 101.5 | 100.23 | 100.32 | ss_hot | extracted first stage |
+| stability_dm | at least 60 deg | 88.7 deg | 88.5 deg | ff_cold | extracted first stage |
+| stability_cm | at least 45 deg | 56.9 deg | 52.2 deg | ff_hot | extracted first stage |
+| bias_startup | at most 10 us | 1.13 us | 1.35 us | ss_hot | extracted first stage |
+| model_agreement | at most 10% | 0.84% | 1.29% | ss_cold | model against the extracted first stage |
 | logic_bench | 0 failures | 0 | (no corners) | Icarus | sequencer RTL and model |
 | logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus | sequencer RTL |
 | logic_setup_slack | at least 0 ns | 2.98 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
 | logic_hold_slack | at least 0 ns | 0.135 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
 | logic_route | 0 violations | 0 | - | OpenROAD | routed sequencer |
-| ripple_stretch (stretch) | at most 40 mV | 61.1 mV (seed 4 of 20), missed | 74.7 mV, missed | ff_cold, seed 4 | extracted first stage |
-| residual_stretch (stretch) | -10 to 10 uV | 21.7 uV (seed 10 of 20), missed | 24.9 uV, missed | ss_hot, seed 10 | extracted first stage |
-| gain_mismatch (project row) | 98.5 to 101.5 | 98.82 (seed 16 of 30) | 98.67 | ss_cold, seed 16 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
-| crossing_dm (project row) | 30 to 100 kHz | 53.0 kHz | 42.1 and 67.9 kHz | ss_hot and ff_cold | extracted first stage |
-| bias_current (project row) | at least 0.95 uA | 2.76 uA | 1.93 uA | ss_cold | extracted first stage |
-| cm_error (project row) | at most 100 mV | 38.4 mV (seed 12 of 30) | 50.4 mV | ss_hot, seed 12 of 30 | extracted first stage |
-| idd_off (project row, architecture's budget) | at most 1 uA | 0.011 uA | 0.874 uA | ff_hot | extracted first stage |
+| ripple_stretch (stretch) | at most 40 mV | 44.6 mV (seed 17 of 20), missed | 54.6 mV, missed | ff_hot, seed 17 | extracted first stage |
+| residual_stretch (stretch) | -10 to 10 uV | 7.04 uV (seed 19 of 20), met | 8.55 uV, met | ss_hot, seed 19 | extracted first stage |
+| ripple_3sigma (project row) | at most 100 mV | 63.6 mV | 79.0 mV | ff_cold | extracted first stage, mismatch off, 906 uV of offset inside the chopping |
+| gain_mismatch (project row) | 98.5 to 101.5 | 100.95 (seed 4 of 30) | 101.02 | ss_cold, seed 4 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
+| crossing_dm (project row) | 30 to 100 kHz | 46.7 kHz | 37.2 and 59.2 kHz | ss_hot and ff_cold | extracted first stage |
+| bias_current (project row) | 0.95 to 8 uA | 2.76 uA | 1.93 and 4.19 uA | ss_cold and ff_hot | extracted first stage |
+| bias_n (project row) | at most 4 | 2.11 | 2.22 | ff_hot | extracted first stage |
+| startup_release (project row) | at most 200 mV | 14.7 mV | 21.5 mV | ff_cold | extracted first stage |
+| cm_error (project row) | at most 100 mV | 47.9 mV (seed 20 of 30) | 50.8 mV | ff_hot, seed 20 of 30 | extracted first stage |
+| idd_off (project row, architecture's budget) | at most 1 uA | 0.015 uA | 0.878 uA | ff_hot | extracted first stage |
 | logic_equivalence (project row) | 0 unproven | 0 of 122 partitions | (no corners) | eqy | routed against simulated sequencer |
 | chop_runt (project row) | at most 108 mV | (run at ss_hot and ff_cold) | 0.0069 mV | ss_hot | routed sequencer on transistors |
-| model_tau (project row) | at most 5% | 1.77% | 2.84% | ss_cold | model against the extracted first stage |
-| model_ready_gain (project row) | 98.5 to 101.5 | 100.358 (seed 1 of 2) | 100.358 | tt, seed 1 of 2 | extracted first stage with mismatch and sequencer |
-| model_ripple (project row) | at most 10% | 2.73% (seed 1 of 2) | 2.73% | tt, seed 1 of 2 | model against the extracted first stage with mismatch |
+| model_tau (project row) | at most 5% | 1.82% | 2.70% | ss_cold | model against the extracted first stage |
+| model_ready_gain (project row) | 98.5 to 101.5 | 100.436 (seed 1 of 2) | 100.436 | tt, seed 1 of 2 | extracted first stage with mismatch and sequencer |
+| model_ripple (project row) | at most 10% | 3.50% (seed 2 of 2) | 3.50% | tt, seed 2 of 2 | model against the extracted first stage with mismatch |
+
+The ripple rows judge 20 fixed seeds; ripple_3sigma judges the ripple at three times the raw offset
+sigma of a 100-seed record, so that it holds over the distribution and not only on those seeds. Its
+bench (benches/ripple3s.sp) runs with mismatch off, so the clock's own coupling enters once and
+unscaled, and injects a current between the folding nodes, inside the chopping, sized by two
+operating points to give 906 uV at the input, three times the 302.0 uV of doc/offset100.rst. Over
+100 seeds at ff_cold and ss_hot (doc/chop100.rst, `make chop100`, extracted first stage) the worst
+ripple is 69.5 mV (ff_cold, seed 79) and the worst residual offset 9.45 uV (ss_hot, seed 37), every
+run converged, and no seed exceeds either row's limit; 11 seeds at ff_cold and 1 at ss_hot exceed
+the 40 mV of the ripple's stretch row, and none the 10 uV of the residual's.
 
 The model view is the real-number model (rtl/tafbridge_model.sv) with its parameters taken at each
 corner from block runs on the transistors, compared with a separate transistor wake-up on three
@@ -152,43 +169,56 @@ figures: the settling time from EN (model_agreement), the time constant fitted t
 output after the hold's release (model_tau), and, on two mismatch seeds at tt, the chopper ripple
 (model_ripple), whose transistor run also gives the whole circuit's READY gain with mismatch. Its
 long records, linearity over the input range and the output spectrum, are in doc/model_records.rst
-(`make model-records`, run on the model bench's tt parameters of an earlier run).
+(`make model-records`, run on the model bench's tt parameters of an earlier run, before the present
+first stage).
 
 The routed sequencer is the Yosys netlist that every transistor row simulates, placed and routed by
 the kit's OpenROAD flow, and eqy proves the two equal. chop_runt runs the routed netlist on the
 kit's stdcell transistors with EN falling while CLK is low.
 
 signoff/tafbridge_fs.toml judges the drawn block alone: DRC (the kit's KLayout deck) and LVS (Magic
-and Netgen) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds, and three
-project rows measured on the GDS by layout/measure.py are met: every N+ area outside a well lies
-within 16.5 um of a substrate tie (at most 20), the least space beside a wide line is 3.16 um over
-the rule, and the two devices of each pair have their gate centroids 0 um apart.
+and Netgen, 68 devices) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds
+(318.2 uV), and three project rows measured on the GDS by layout/measure.py are met: every N+ area
+outside a well lies within 17.48 um of a substrate tie (at most 20), the least space beside a wide
+line is 3.16 um over the rule, and the two devices of each pair have their gate centroids 0 um apart.
 
-The nine planted faults are caught:
+The ten planted faults are caught:
 
 | Fault | Caught by |
 |---|---|
 | a unit of pair A wired to the other device | LVS |
 | the Miller capacitor at a tenth of its area (two entries) | crossing_dm and stability_cm, at all five corners |
 | the start-up device's gate tied to VSS | bias_startup |
+| the start-up node's pull-down off, so the start-up device never lets go | bias_current, 19.3 to 29.6 uA at all five corners |
 | READY decoded one cycle early | logic_bench |
 | the clock gate's latch transparent while CLK is high | logic_bench |
 | the clock gate fed from hold_b, so chop starts on the 5th edge | logic_bench |
 | the clock gate on the held clock, as before (EN-fall runt) | chop_runt, with the routed netlist rebuilt |
 | chop cut between the sequencer and its level shifter | model_ripple |
 
-The offset sigma rose from 354 uV on the schematic to 460 uV with the extracted first stage. The
-bias and CMFB cells alone give 352.2 uV at tt on the schematic (349.6 and 356.7 uV at ss_cold and
-ss_hot, 30 seeds, `signoff sim --schematic`), so the rise comes with the extracted first stage, whose
-eight dummies also change the seeds' draws; which of its terms causes it has not been found. The
-residual offsets are not spread around zero (mean 4.1 uV over the 100 runs):
-a layout asymmetry of the clock coupling remains (design notes, drawn first stage).
+The raw offset sigma is quoted only from records of 100 seeds or more. `make offset100`
+(doc/offset100.rst, extracted first stage, tt) gives 302.0 +- 21.5 uV; the 30 fixed seeds of offset_raw_sigma give 307
+to 329 uV at the five corners. Before the present first stage, 100 seeds gave 495 uV extracted and
+425 uV on the schematic, not significantly different, 460 uV pooled: an earlier README said that the
+offset rose with extraction, which compared the two views seed by seed while the draws had moved
+(Magic's device order, the eight dummies' draws, and the as and ad values that select the kit's
+mismatch branch), so it was wrong. With mismatch off the extracted first stage still gives a few uV
+of residual offset of one sign: a layout asymmetry of the clock coupling remains (design notes,
+drawn first stage), which the redrawn first stage is to remove.
 
-The stretch rows gate nothing. Outside CI, `make crossings` (doc/crossings.rst) met every row it
-ran at five crossings of the specified ranges, `make margins` (doc/stack_margins.rst) found no stack
-margin below zero on the schematic, and `make montecarlo` (doc/budget_monte_carlo.rst) found the
-budget tool's area law within two standard errors at every unit count. These three ran on earlier
-commits with the same analog cells; the sequencer changed since.
+The stretch rows gate nothing. residual_stretch is met on the locked seeds (8.55 uV at worst), and
+ripple_stretch is not (54.6 mV at worst). The design notes record three attempts at each. The best
+ripple was 45.2 mV (Miller capacitors 1.23 times larger, not kept, because crossing_dm fell to 30.35
+kHz at ss_hot); pairs of 16 units on the schematic gave 47.9 mV. The best residual was 8.47 uV (the
+same larger capacitors), against 8.55 uV as landed and 12.5 uV with NMOS cascodes of four rather than
+sixteen times the old area.
+
+Outside CI, `make margins` (doc/stack_margins.rst, run on f68295d) found every stack of the
+first stage with at least 100 mV at every corner, balanced and at 2.4 V and 2.6 V differential
+output. The second stage is outside that target and leaves saturation at 2.4 V differential at
+ss_hot; it stands on the pending list (second_stage_swing). `make crossings` (doc/crossings.rst)
+and `make montecarlo` (doc/budget_monte_carlo.rst) ran on earlier commits, before the present first
+stage.
 
 ![The drawn first stage: pair rows at the top, the PMOS row on VDDA, the NMOS row at the bottom, spines on the right](doc/tafbridge_fs.png)
 
@@ -204,7 +234,9 @@ make              # builds the sequencer, runs the wake-up at the typical corner
 make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml and signoff/tafbridge.toml
 make layout       # draws the first stage into build/gds/tafbridge_fs.gds
 make layout-png   # writes doc/tafbridge_fs.png from that GDS
-make margins      # stack margins of the first stage on the schematic at the five corners, into doc/
+make margins      # stack margins of the first stage on the schematic at the five corners, balanced and at full swing, into doc/
+make offset100    # the offset bench on 100 seeds at tt, into doc/ and the ripple row's sigma (benches/offset_sigma.sp)
+make chop100      # the chop bench on 100 seeds at ff_cold and ss_hot, residual and ripple statistics into doc/
 make crossings    # each block's shortest bench at the crossings of the specified ranges, into doc/
 make montecarlo   # the budget tool's area law against 400 seeds of pair Monte Carlo, into doc/
 make datasheet    # doc/datasheet.md and its plots from the runs that make test left in build/signoff
@@ -213,14 +245,22 @@ bash flow/seq_flow.sh      # the flow alone, as the seq_flow bench runs it, on t
 bash benches/seq_tb.sh     # the sequencer's self-checking testbench and reset test in Icarus
 ```
 
-`make margins`, `make crossings` and `make montecarlo` run outside CI for their CPU time, and each
-writes its results into doc/ with the run that made them, misses too. Every target installs the Python packages of requirements.txt. The
+`make margins`, `make offset100`, `make chop100`, `make crossings` and `make montecarlo` run outside
+CI for their CPU time, and each writes its results into doc/ with the commit of the run that made
+them, misses too. A change that moves the raw offset must rerun `make offset100`, whose sigma the
+ripple_3sigma row reads. Every target installs the Python packages of requirements.txt. The
 project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts under
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make` and `make test`, and
-prints its duration and CPU time. The run behind the results took 16 min 57 s and 84.8
-CPU-minutes on 8 cores, against a budget of 150 CPU-minutes.
+prints its duration and CPU time. The run behind the results took 37 min 42 s and 126.0
+CPU-minutes on an otherwise idle 8-core machine (127.7 from the machine's own count in /proc/stat),
+against a budget of 150 CPU-minutes. `make test`
+runs at most four simulations at a time (JOBS): on this machine a simulation's CPU time grows by
+about 1.28 times when all eight cores run, and the run of 31f4888 with eight at a time took 194.4
+CPU-minutes; with four at a time, 8cc3662 took 156.5. The benches of an earlier commit had taken
+82.1 CPU-minutes on the machine of an earlier session, so figures of CPU time compare only on one
+machine.
 
 ## Layout of the sources
 
@@ -231,7 +271,7 @@ CPU-minutes on 8 cores, against a budget of 150 CPU-minutes.
 | rtl/, synth/ | the sequencer, the real-number model and the sequencer's Yosys script |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, one a bench, the includes they share, the model bench and the sequencer's testbenches |
-| tools/ | the datasheet generator and the wake-up plot |
+| tools/ | the datasheet generator, the wake-up plot and the writers of the 100-seed records |
 | meas/ | period averaging, ripple and settling figures from the benches' records |
 | budget/ | the error-budget tool, whose choice of partitioning the netlist and the layout follow, and its Monte Carlo check |
 | crossings/ | the configuration and table generator of `make crossings` |

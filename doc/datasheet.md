@@ -36,7 +36,9 @@ The bridge drives pair A and the divider taps drive pair B. Their currents meet 
 where the output choppers demodulate the signal and move the offset of the pairs, sinks and top
 sources up to the chopper frequency. The gain is gm_A / gm_B times 100, and both tails come from one
 mirror. The offset reaches the output as a triangle at 200 kHz, which an average over whole chopper
-periods removes.
+periods removes. Each pair device is eight units of 75 um x 2.5 um: the raw offset sets the
+ripple, and the ripple is held to 100 mV at three times the raw offset's sigma at every corner
+(row ripple_3sigma).
 
 ## Ports
 
@@ -60,7 +62,8 @@ Rules of use:
   specified at both ends of that range.
 - EN must be low while VDDD comes up. EN is the sequencer's only reset.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
-  phase and the output carries 100 times the raw offset while READY stays high.
+  phase and the output carries 100 times the raw offset while READY stays high (about 30 mV at one
+  sigma of the raw offset, 302 uV over 100 seeds at tt in the project's record of `make offset100`).
 - The output is read as its average over whole chopper periods (5 us), which removes the ripple.
 
 ## Operation and timing
@@ -75,7 +78,7 @@ Rules of use:
 | EN falls | everything off at once, hold closed, READY low, the outputs float |
 
 The bias starts within about 1.5 us of EN, so it has settled long before the hold is released, and
-the loop then settles like a first-order system with a bandwidth of 40 to 70 kHz. While EN is low the
+the loop then settles like a first-order system with a bandwidth of 37 to 60 kHz. While EN is low the
 sequencer holds its internal clock still, so the disabled IP only leaks. In an RTL simulation of the
 sequencer EN must fall from unknown or high to low to clear it, as it does when the chip's core comes
 up.
@@ -88,7 +91,7 @@ CLK edge: the hold closes, opens two cycles later and READY rises nine cycles af
 
 ## Electrical characteristics
 
-All figures below come from the clean-clone run of .ci/run at commit 83f87ae on 2026-12-26 (16 min 57 s, 84.8 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
+All figures below come from the clean-clone run of .ci/run at commit 0fab642 on 2026-12-26 (37 min 42 s, 126.0 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
 and seeds run, and Typ is the value at tt (the median of the tt seeds where a row runs over seeds).
 The corners are tt (3.3 V, 27 C) and ss and ff at -40 C and 125 C, with VDDA and VDDD at their slow
 (3.0 V, 1.08 V) or fast (3.6 V, 1.32 V) ends. Mismatch rows use fixed seeds. The amplifier's rows
@@ -99,36 +102,39 @@ analysis. Rows named as stretch gate nothing.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 454.2 | 459.6 | 459.6 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
-| chopped residual input offset, averaged over whole chopper periods, worst seed (`residual_offset`) | at least -30, at most 30 | -20.68 | 4.819 | 24.85 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
-| output chopper ripple, peak to peak, worst seed (`ripple`) | at most 100 | 1.251 | 24.72 | 74.73 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
-| enable to period-averaged output within 1% of final, bridge at 10 mV, whole circuit with sequencer (`wakeup`) | at most 60 | 33.74 | 36.66 | 40.17 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| input noise density averaged over 150 to 250 kHz, choppers static; an estimate from .noise (`noise`) | at most 30 | 16.92 | 21.07 | 26.82 | nV/rtHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| DC gain from the period-averaged transient: 100 within 1.5% (`dc_gain`) | at least 98.5, at most 101.5 | 100.1 | 100.2 | 100.2 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| average supply current, enabled and chopping, bridge excitation excluded (`supply_current`) | at most 600 | 229.1 | 229.1 | 229.1 | uA | tt; 1 | transistors, first stage extracted | met |
-| stretch: output chopper ripple, worst seed (`ripple_stretch`) | at most 40 | 1.251 | 24.72 | 74.73 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | missed (stretch, gates nothing) |
-| stretch: chopped residual input offset, worst seed (`residual_stretch`) | at least -10, at most 10 | -20.68 | 4.819 | 24.85 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | missed (stretch, gates nothing) |
+| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 307.2 | 318.2 | 329 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
+| chopped residual input offset, averaged over whole chopper periods, worst seed (`residual_offset`) | at least -30, at most 30 | -4.629 | 2.526 | 8.554 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
+| output chopper ripple, peak to peak, worst seed (`ripple`) | at most 100 | 0.8782 | 17.7 | 54.59 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
+| enable to period-averaged output within 1% of final, bridge at 10 mV, whole circuit with sequencer (`wakeup`) | at most 60 | 35.22 | 38.48 | 42.41 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| input noise density averaged over 150 to 250 kHz, choppers static; an estimate from .noise (`noise`) | at most 30 | 18.41 | 22.82 | 28.92 | nV/rtHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| DC gain from the period-averaged transient: 100 within 1.5% (`dc_gain`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.3 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| average supply current, enabled and chopping, bridge excitation excluded (`supply_current`) | at most 600 | 228.9 | 228.9 | 228.9 | uA | tt; 1 | transistors, first stage extracted | met |
+| stretch: output chopper ripple, worst seed (`ripple_stretch`) | at most 40 | 0.8782 | 17.7 | 54.59 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | missed (stretch, gates nothing) |
+| stretch: chopped residual input offset, worst seed (`residual_stretch`) | at least -10, at most 10 | -4.629 | 2.526 | 8.554 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
 | whole circuit with sequencer: READY rises by 60 us and the period-averaged gain just after it is 100 within 1.5% (`function_tt`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.2 | V/V | tt; 1 | transistors, first stage extracted | met |
-| the main function at every corner (`function`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.2 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| phase margin of the differential loop through the divider, choppers static (`stability_dm`) | at least 60 | 88.68 | 88.86 | 88.97 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| phase margin of the common-mode feedback loop, choppers static (`stability_cm`) | at least 45 | 53.18 | 57.75 | 61.67 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| bias start-up from every node at zero: time until the bias current is within 5% of its final value (`bias_startup`) | at most 10 | 1.142 | 1.142 | 1.35 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.4831 | 0.7509 | 1.255 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| the main function at every corner (`function`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.3 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| phase margin of the differential loop through the divider, choppers static (`stability_dm`) | at least 60 | 88.47 | 88.69 | 88.83 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| phase margin of the common-mode feedback loop, choppers static (`stability_cm`) | at least 45 | 52.18 | 56.88 | 60.92 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| bias start-up from every node at zero: time until the bias current is within 5% of its final value (`bias_startup`) | at most 10 | 1.126 | 1.126 | 1.355 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.6191 | 0.8387 | 1.294 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
 | failed checks of the sequencer's self-checking bench around the model (`logic_bench`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
 | outputs still unknown after reset in the Icarus reset test (`logic_reset`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
 | worst setup slack of the routed sequencer, slow and fast corners, 5% derate (`logic_setup_slack`) | at least 0 | 2.98 | 2.98 | 2.98 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate (`logic_hold_slack`) | at least 0 | 0.1346 | 0.1346 | 0.1346 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
 | router violations of the routed sequencer (`logic_route`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
-| DC gain with mismatch, both chopper phases averaged, bridge at +10 and -10 mV (`gain_mismatch`) | at least 98.5, at most 101.5 | 98.67 | 99.88 | 100.8 |  | tt, ss_cold, ff_cold; 30 | transistors, first stage extracted | met |
-| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00301 | 0.0105 | 0.8736 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| crossing frequency of the differential loop through the divider, choppers static (`crossing_dm`) | at least 30, at most 100 | 42.11 | 53.04 | 67.88 | kHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| final current of the beta multiplier's resistor, the lower of the start-up bench's two cases (`bias_current`) | at least 0.95 | 1.934 | 2.759 | 4.19 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| output common mode from VDDA/2 with mismatch, choppers held, bridge balanced, closed loop, worst seed (`cm_error`) | at most 100 | 0.00969 | 9.653 | 50.39 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
+| DC gain with mismatch, both chopper phases averaged, bridge at +10 and -10 mV (`gain_mismatch`) | at least 98.5, at most 101.5 | 99.06 | 99.95 | 101 |  | tt, ss_cold, ff_cold; 30 | transistors, first stage extracted | met |
+| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00339 | 0.01528 | 0.8781 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| output chopper ripple with a raw offset of three sigmas of the 100-seed record, inside the chopping, mismatch off (`ripple_3sigma`) | at most 100 | 51.45 | 63.6 | 78.98 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| crossing frequency of the differential loop through the divider, choppers static (`crossing_dm`) | at least 30, at most 100 | 37.24 | 46.66 | 59.19 | kHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| final current of the beta multiplier's resistor, the lower of the start-up bench's two cases (`bias_current`) | at least 0.95, at most 8 | 1.934 | 2.759 | 4.19 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| output common mode from VDDA/2 with mismatch, choppers held, bridge balanced, closed loop, worst seed (`cm_error`) | at most 100 | 0.0363 | 13.76 | 50.83 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
+| final voltage on the beta multiplier's resistor over UT ln(8), the higher of the start-up bench's two cases (`bias_n`) | at most 4 | 2.077 | 2.113 | 2.221 |  | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| final level of the start-up node sx, the higher of the start-up bench's two cases (`startup_release`) | at most 200 | 9.185 | 14.75 | 21.53 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
 | partitions of the routed sequencer (outputs, state bits and shared nets) that eqy did not prove equal to the netlist the benches simulate (`logic_equivalence`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
 | largest chop voltage while CLK is low after EN falls, just after CLK falls, mid-low and 20 ns before CLK rises; routed sequencer loaded by the chopper level shifter (`chop_runt`) | at most 108 | 0.00411 | none | 0.00685 | mV | ss_hot, ff_cold; 1 | routed sequencer on transistors | met |
-| model's settling time constant against the transistors', fitted to the period-averaged output after the hold's release (`model_tau`) | at most 5 | 1.144 | 1.771 | 2.835 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
-| whole circuit with mismatch and sequencer: period-averaged gain over the period after READY (`model_ready_gain`) | at least 98.5, at most 101.5 | 100.4 | 100.4 | 100.4 | V/V | tt; 2 | transistors with mismatch, first stage extracted | met |
-| model's chopper ripple with the seed's chopped offset against the transistors', peak to peak at the record's end (`model_ripple`) | at most 10 | 0.6734 | 1.701 | 2.728 | % | tt; 2 | model against transistors | met |
+| model's settling time constant against the transistors', fitted to the period-averaged output after the hold's release (`model_tau`) | at most 5 | 1.391 | 1.818 | 2.701 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| whole circuit with mismatch and sequencer: period-averaged gain over the period after READY (`model_ready_gain`) | at least 98.5, at most 101.5 | 100.1 | 100.3 | 100.4 | V/V | tt; 2 | transistors with mismatch, first stage extracted | met |
+| model's chopper ripple with the seed's chopped offset against the transistors', peak to peak at the record's end (`model_ripple`) | at most 10 | 0.9694 | 2.235 | 3.5 | % | tt; 2 | model against transistors | met |
 
 ### Drawn first stage
 
@@ -137,8 +143,8 @@ deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below ju
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 459.6 | 459.6 | 459.6 | uV | tt; 30 | first stage extracted, alone | met |
-| largest distance from any N+ area outside a well to a substrate tie (LU.b), measured by our own script (`latchup_tie_distance`) | at most 20 | 16.52 | 16.52 | 16.52 | um | tt; 1 | drawn GDS | met |
+| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 318.2 | 318.2 | 318.2 | uV | tt; 30 | first stage extracted, alone | met |
+| largest distance from any N+ area outside a well to a substrate tie (LU.b), measured by our own script (`latchup_tie_distance`) | at most 20 | 17.48 | 17.48 | 17.48 | um | tt; 1 | drawn GDS | met |
 | least spacing beside wide lines less the rule's (M1.e 0.22, M2 to M5 0.24, 0.6 past 10 um, TopMetal2 5), by our own script (`wide_line_space`) | at least 0 | 3.16 | 3.16 | 3.16 | um | tt; 1 | drawn GDS | met |
 | distance between the gate centroids of the two devices of pair A and of pair B, the worse of the two (`pair_centroids`) | at most 0.1 | 0 | 0 | 0 | um | tt; 1 | drawn GDS | met |
 
@@ -157,11 +163,11 @@ Without mismatch the circuit is symmetric, and Vos is zero to the solver's preci
 
 | Corner | G (V/V) | f_cl (kHz) | Vos (uV) | T_start (us) | wake-up, model (us) | wake-up, transistors (us) | error (%) | error from release (%) | ripple, transistors (mV) | tau, model (us) | tau, transistors (us) | tau error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.993 | 54.0 | -1.8e-08 | 0.481 | 36.38 | 36.66 | 0.75 | 1.67 | 1.70 | 2.949 | 3.002 | 1.77 |
-| ss_cold | 99.992 | 44.8 | -7.4e-09 | 0.533 | 39.11 | 39.60 | 1.25 | 2.55 | 1.75 | 3.553 | 3.657 | 2.84 |
-| ss_hot | 100.011 | 42.8 | 1.1e-08 | 0.505 | 39.86 | 40.17 | 0.78 | 1.57 | 1.71 | 3.720 | 3.780 | 1.58 |
-| ff_cold | 99.994 | 69.3 | 6.8e-09 | 0.462 | 33.47 | 33.74 | 0.82 | 2.05 | 1.74 | 2.296 | 2.352 | 2.40 |
-| ff_hot | 99.994 | 66.1 | -1.3e-08 | 0.437 | 33.97 | 34.13 | 0.48 | 1.19 | 1.70 | 2.409 | 2.437 | 1.14 |
+| tt | 99.998 | 47.6 | 5.2e-07 | 0.469 | 38.15 | 38.48 | 0.84 | 1.76 | 1.56 | 3.343 | 3.405 | 1.82 |
+| ss_cold | 99.997 | 39.7 | -4.3e-07 | 0.521 | 41.15 | 41.69 | 1.29 | 2.50 | 1.49 | 4.006 | 4.117 | 2.70 |
+| ss_hot | 100.051 | 37.9 | -2e-07 | 0.492 | 42.00 | 42.41 | 0.96 | 1.83 | 1.67 | 4.193 | 4.273 | 1.86 |
+| ff_cold | 99.996 | 60.6 | -8.2e-08 | 0.453 | 34.93 | 35.22 | 0.83 | 1.95 | 1.52 | 2.625 | 2.682 | 2.15 |
+| ff_hot | 100.007 | 57.8 | 6.9e-08 | 0.430 | 35.50 | 35.73 | 0.62 | 1.43 | 1.61 | 2.754 | 2.792 | 1.39 |
 
 At tt the bench also runs two mismatch seeds, each with its own operating points, model and
 transistor wake-up, so that the whole circuit chops a real raw offset. The model's ripple is compared
@@ -171,8 +177,8 @@ alone, which the model lacks.
 
 | Seed at tt | Vos, chopped (uV) | unchopped (uV) | ripple, model (mV) | ripple, transistors (mV) | ripple error (%) | READY gain (V/V) |
 |---|---|---|---|---|---|---|
-| 1 | -245.1 | 0.24 | 19.70 | 20.26 | 2.73 | 100.358 |
-| 2 | 529.4 | 2.25 | 43.09 | 42.81 | 0.67 | 100.355 |
+| 1 | 438.9 | 0.36 | 31.58 | 31.28 | 0.97 | 100.436 |
+| 2 | 153.7 | -0.26 | 11.14 | 11.55 | 3.50 | 100.109 |
 
 ## Plots
 
@@ -191,8 +197,7 @@ drawn from the GDS that the run extracted.
 
 Rows that missed in the run:
 
-- `ripple_stretch`: missed (stretch, gates nothing), worst 74.73 mV against at most 40.
-- `residual_stretch`: missed (stretch, gates nothing), worst 24.85 uV against at least -10, at most 10.
+- `ripple_stretch`: missed (stretch, gates nothing), worst 54.59 mV against at most 40.
 
 Rows without a value in the run:
 
@@ -200,7 +205,7 @@ Rows without a value in the run:
 
 Items on the project's pending list at the time of writing:
 
-- none
+- `second_stage_swing`: at 2.4 V differential output (0.3 V from each rail a side at VDDA = 3.0 V) the second stage's common source and sink (xms, xml in tafbridge_ss) leave saturation: VDS minus VDSsat -193 and -161 mV at ss_hot, +23 and +1.5 mV at ss_cold, +105 and +78 mV at tt (margins bench with those two devices added, schematic, not committed); the closed loop still reaches 2400 mV within 0.05% at every corner. At the architecture's swing of 0.9 to 2.1 V a side (1.2 V differential) they keep at least 439 mV. Open until the specification's "up to 2.4 V differential" is read as peak to peak or the second stage gets the headroom; make margins judges the first stage only
 
 Not run in CI, and recorded elsewhere: the crossings of the specified ranges (make crossings), the
 stack margins on the schematic (make margins) and the budget tool's area law against Monte Carlo

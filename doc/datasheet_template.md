@@ -34,7 +34,9 @@ The bridge drives pair A and the divider taps drive pair B. Their currents meet 
 where the output choppers demodulate the signal and move the offset of the pairs, sinks and top
 sources up to the chopper frequency. The gain is gm_A / gm_B times 100, and both tails come from one
 mirror. The offset reaches the output as a triangle at 200 kHz, which an average over whole chopper
-periods removes.
+periods removes. Each pair device is eight units of 75 um x 2.5 um: the raw offset sets the
+ripple, and the ripple is held to 100 mV at three times the raw offset's sigma at every corner
+(row ripple_3sigma).
 
 ## Ports
 
@@ -58,7 +60,8 @@ Rules of use:
   specified at both ends of that range.
 - EN must be low while VDDD comes up. EN is the sequencer's only reset.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
-  phase and the output carries 100 times the raw offset while READY stays high.
+  phase and the output carries 100 times the raw offset while READY stays high (about 30 mV at one
+  sigma of the raw offset, 302 uV over 100 seeds at tt in the project's record of `make offset100`).
 - The output is read as its average over whole chopper periods (5 us), which removes the ripple.
 
 ## Operation and timing
@@ -73,7 +76,7 @@ Rules of use:
 | EN falls | everything off at once, hold closed, READY low, the outputs float |
 
 The bias starts within about 1.5 us of EN, so it has settled long before the hold is released, and
-the loop then settles like a first-order system with a bandwidth of 40 to 70 kHz. While EN is low the
+the loop then settles like a first-order system with a bandwidth of 37 to 60 kHz. While EN is low the
 sequencer holds its internal clock still, so the disabled IP only leaks. In an RTL simulation of the
 sequencer EN must fall from unknown or high to low to clear it, as it does when the chip's core comes
 up.
