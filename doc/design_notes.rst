@@ -616,8 +616,9 @@ Ripple over the raw offset's distribution (R25, R40, R44)
 
 The ripple row held only on its 20 fixed seeds. At ff_cold the ripple grows about 0.1 mV per uV of
 raw offset, and the raw offset sigma was 460 uV (200 seeds pooled, R37), so 100 mV was reached at
-about 1.0 mV, 2.2 sigma. The ripple3s bench (below) on that design, at a raw offset of 1.38 mV (three
-times 460 uV), gave 108.9 mV at tt, 88.0 mV at ss_hot and 135.3 mV at ff_cold.
+about 1.0 mV, 2.2 sigma. The ripple3s bench (below) on that design (e4982fb, extracted first stage,
+signoff sim), at a raw offset of 1.38 mV (three times 460 uV), gives 108.9 mV at tt, 87.9 mV at
+ss_hot and 135.3 mV at ff_cold.
 
 - Row: ripple_3sigma holds the ripple at three times the raw offset sigma to at most 100 mV at every
   corner. The sigma comes from the record of ``make offset100`` (100 seeds of the offset bench at tt,
@@ -654,8 +655,10 @@ times 460 uV), gave 108.9 mV at tt, 88.0 mV at ss_hot and 135.3 mV at ff_cold.
   drains on the folding nodes, and so their junction capacitance, and keep the drawn pattern.
 - Sinks: twice the area at the same W/L (63.6 um by 28.3 um), so the bias line's ratio and the stack
   margins hold; the bias's sink line (xmnb) follows at the same L and density.
-- Top sources: twice the area was tried and gave a common-mode phase margin of 42.2 deg, under the
-  45 deg limit, so they stay as they were.
+- Top sources: twice the area at the same W/L (33.9 um x 11.3 um) gives a common-mode phase margin
+  of 43.3 deg at ff_hot and 44.7 deg at ff_cold, under the 45 deg limit, against 53.7 deg as landed
+  (loop bench at the five corners, schematic, the other sizes as landed), so they stay as they were:
+  their gate capacitance sits in the common-mode loop.
 - Result (make offset100, extracted first stage, 100 seeds at tt, on 27ee7c3 and again on 380c531):
   302.0 uV +- 21.5 uV, so three sigmas are 906 uV. ripple_3sigma: 51.5 mV (ss_hot) to 79.0 mV
   (ff_cold), and on the locked seeds the ripple row's worst fell from 74.7 mV to 54.6 mV;
@@ -663,9 +666,9 @@ times 460 uV), gave 108.9 mV at tt, 88.0 mV at ss_hot and 135.3 mV at ff_cold.
   runs of 31f4888, 8cc3662 and 0fab642). Noise at ss_hot rose from 26.8 to 28.9 nV/rtHz (limit 30).
   Both fit a lower pair gm at the same current, as the longer units run closer to moderate
   inversion; the lower bandwidth lowers the ripple further.
-- Over 100 seeds (make chop100 on {C100}, doc/chop100.rst, extracted first stage): the worst ripple
-  is 69.5 mV at ff_cold (seed 79) and 43.7 mV at ss_hot, none over 100 mV, against 2 of 99 over
-  100 mV at ff_cold on b2d9bc0; 11 seeds at ff_cold and 1 at ss_hot are over the 40 mV stretch.
+- Over 100 seeds (make chop100 on 82dbb13, doc/chop100.rst, extracted first stage): the worst ripple
+  is 69.5 mV at ff_cold (seed 79) and 43.7 mV at ss_hot, none over 100 mV, against 2 of 99 over 100
+  mV at ff_cold on b2d9bc0; 11 seeds at ff_cold and 1 at ss_hot are over the 40 mV stretch.
 
 Residual offset from the NMOS cascodes (R24)
 --------------------------------------------
@@ -693,9 +696,9 @@ PMOS cascodes (R24).
 - Built: the larger cascodes, NMOS 80 um by 8 um (sixteen times the area), PMOS 80 um by 2 um (four
   times). Result: residual_offset at most 8.55 uV (ss_hot, seed 19) against 24.9 uV before, so
   residual_stretch is met on the locked seeds (clean-clone runs of 31f4888, 8cc3662 and 0fab642).
-  Over 100 seeds at ff_cold and ss_hot (make chop100 on {C100}) the worst is 9.45 uV (ss_hot, seed
-  37), with none over 10 uV; the mean is +2.5 uV at ff_cold and +2.8 uV at ss_hot, close to the
-  +2.68 uV that the layout gave with mismatch off (R23).
+  Over 100 seeds at ff_cold and ss_hot (make chop100 on 82dbb13) the worst is 9.45 uV (ss_hot, seed
+  37), with none over 10 uV; the mean is +2.5 uV at ff_cold and +2.8 uV at ss_hot, close to the +2.68
+  uV that the layout gave with mismatch off (R23).
 
 Start-up that never lets go (R34)
 ---------------------------------

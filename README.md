@@ -231,7 +231,7 @@ with the first stage extracted (`make` writes the same plot into build/).
 
 ```
 make              # builds the sequencer, runs the wake-up at the typical corner, plots it into build/
-make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml and signoff/tafbridge.toml
+make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml and signoff/tafbridge.toml, at most JOBS (4) simulations at a time
 make layout       # draws the first stage into build/gds/tafbridge_fs.gds
 make layout-png   # writes doc/tafbridge_fs.png from that GDS
 make margins      # stack margins of the first stage on the schematic at the five corners, balanced and at full swing, into doc/
