@@ -796,8 +796,8 @@ there again, after 29.7 CPU-seconds.
 - Fix (benches/chop.sp): four sources that drive nothing cut every clock edge into quarters, so
   ngspice restarts its step small at a breakpoint every 1.25 ns inside each edge (largest gap inside
   an edge 0.75 ns on seed 90). The same deck on b2d9bc0, seed 90, then ran to the end (31.5
-  CPU-seconds): 4.41 uV of residual and 66.6 mV of ripple. The ripple3s bench, which has the same clock, has the same sources. The seed was not
-  changed and no tolerance was loosened.
+  CPU-seconds): 4.41 uV of residual and 66.6 mV of ripple. The ripple3s bench, which has the same
+  clock, has the same sources. The seed was not changed and no tolerance was loosened.
 
 CI time on a slower machine
 ---------------------------
