@@ -478,7 +478,8 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        CPU-minutes with every figure equal. On the machine of a later session the same kind of run
        costs about twice as much: 31f4888 took 194.4 CPU-minutes, and 0fab642, with at most four
        simulations at a time and fewer time points in the start-up, gain and supply benches, 37 min
-       42 s and 126.0 CPU-minutes (127.7 from /proc/stat).
+       42 s and 126.0 CPU-minutes (127.7 from /proc/stat); f3fccb4, the same benches, 36 min 53 s
+       and 123.8 CPU-minutes with every figure equal.
    * - R43
      - The stdcells' Verilog has zero delays, so no gate-level Icarus run shows the EN-fall runt;
        timing EN to chop against chop's 1000 ns output delay reads -991 ns; and returning every

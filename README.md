@@ -109,7 +109,9 @@ The figures come from one run of `.ci/run` on a clean clone of commit 0fab642 on
 ran `make` and `make test` and ended SIGNOFF PASS on both configurations (37 min 42 s, 126.0
 CPU-minutes). Two earlier clean-clone runs of the same circuits, of 31f4888 and 8cc3662, also ended
 SIGNOFF PASS; they differ only where 0fab642 coarsened the time steps of the start-up, gain and
-supply benches (design notes, CI time on a slower machine), by at most 12 ns, 0.004 and 0.1 uA. In signoff/tafbridge.toml every transistor row simulates the first stage as
+supply benches (design notes, CI time on a slower machine), by at most 12 ns, 0.004 and 0.1 uA. A
+last clean-clone run, of f3fccb4 (these documents, the 100-seed records and the record writers'
+shared module on top of 0fab642), gave every figure equal in 36 min 53 s and 123.8 CPU-minutes. In signoff/tafbridge.toml every transistor row simulates the first stage as
 extracted from its GDS (capacitance only), with the other blocks on their schematics and 20 fF on
 each net between blocks; that view is named "extracted first stage" below. The corners are tt, and
 ss and ff at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed
