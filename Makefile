@@ -5,11 +5,13 @@ export TMPDIR := /tmp
 SEQ := build/seq/tafbridge_seq.spice
 GDS := build/gds/tafbridge_fs.gds
 # KLayout finds the kit's PCells through KLAYOUT_PATH.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
+# so two layout builds at once (signoff runs faults side by side) each get a folder of their own.
+KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 WAKE_RUN := build/signoff/tafbridge.sim.wake/spec/wake/tt
 WAKE_FILES := $(addprefix $(WAKE_RUN)/wake_,before_high.txt after_low.txt)
 
-.PHONY: all deps seq wake plot test clean layout layout-png
+.PHONY: all deps seq wake plot test clean layout layout-div layout-png
 
 all: plot
 
@@ -49,12 +51,24 @@ plot: wake
 
 # DRAWN FIRST STAGE
 layout: $(GDS)
-$(GDS): layout/tafbridge_fs.py budget/partition.json
+$(GDS): layout/tafbridge_fs.py layout/parts.py budget/partition.json
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/tafbridge_fs.py -rd out=$@
+	$(KLAYOUT) -r layout/tafbridge_fs.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# DRAWN DIVIDER
+DIV_GDS := build/gds/tafbridge_div.gds
+layout-div: $(DIV_GDS)
+$(DIV_GDS): layout/tafbridge_div.py layout/parts.py cells/tafbridge_div.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/tafbridge_div.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: $(GDS)
-	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000 \
+	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins.png -rd width=1200 -rd height=420 -rd box=53,300,96,315 \
+	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins_left.png -rd width=360 -rd height=420 -rd box=-84,300,-72,315; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 # TESTS AND SIGN-OFF
 # At most four runs at a time. On an idle 8-core machine a chop run took 28 CPU-seconds with eight

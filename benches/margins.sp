@@ -24,7 +24,7 @@ set vids = ( 0 0.024 -0.024 0.026 -0.026 )
 * --schematic (make margins) and no row reads it. Each stack is judged on its worse device: both
 * sides of the fold, both tails, and one unit of each pair on each side.
 set stacks = ( sink ncasc pcasc top tail pair )
-set devices = ( xs1 xs2 xcn1 xcn2 xcp1 xcp2 xt1 xt2 xta xtb xa1_1 xa2_1 xb1_1 xb2_1 )
+set devices = ( xs1 xs2 xcn1 xcn2 xcp1 xcp2 xt1 xt2 xta_1 xtb_1 xa1_1 xa2_1 xb1_1 xb2_1 )
 set groups = ( sink sink ncasc ncasc pcasc pcasc top top tail tail pair pair pair pair )
 set types = ( nmos nmos nmos nmos pmos pmos pmos pmos pmos pmos pmos pmos pmos pmos )
 

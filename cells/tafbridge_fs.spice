@@ -1,9 +1,16 @@
 * tafbridge_fs
 .subckt tafbridge_fs inp inn tapp tapn o1 o2 vbt vbn vcn vcp vtop vhi ph phb vdda vss
-* TAILS
+* TAILS, four units each, drawn common-centroid
 * Long and wide at low gm/Id, because gm_A / gm_B follows their current ratio and is not chopped.
-xta sa vbt vdda vdda sg13_hv_pmos w=45u l=4.5u
-xtb sb vbt vdda vdda sg13_hv_pmos w=45u l=4.5u
+* Separate instances, so each unit draws its own mismatch as it does on the chip.
+xta_1 sa vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xta_2 sa vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xta_3 sa vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xta_4 sa vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xtb_1 sb vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xtb_2 sb vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xtb_3 sb vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
+xtb_4 sb vbt vdda vdda sg13_hv_pmos w=11.25u l=4.5u
 
 * CH1
 xc1sn inp ph ga1 vss sg13_hv_nmos w=10u l=0.45u

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+from pathlib import Path
 
 import pya
 
@@ -16,16 +17,8 @@ METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 VIAS = [("Metal1", (19, 0), "Metal2"), ("Metal2", (29, 0), "Metal3"), ("Metal3", (49, 0), "Metal4"),
         ("Metal4", (66, 0), "Metal5"), ("Metal5", (125, 0), "TopMetal1"), ("TopMetal1", (133, 0), "TopMetal2")]
 
-LATCHUP_SAMPLE = 0.25  # um between sampled points of an N+ area
-
-# Spacing beside wide lines: (rule, layers, wider than, parallel run above, least space), all in um.
-WIDE_RULES = [
-    ("M1.e", ["Metal1"], 0.3, 1.0, 0.22),
-    ("Mx.e", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.39, 1.0, 0.24),
-    ("Mx.f", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0, 0.6),
-    ("TM2.bR", ["TopMetal2"], 5.0, 50.0, 5.0),
-]
-SEARCH = 6.0  # um around a wide line in which neighbours are measured
+SWITCH_L = 0.45  # um, the longest chopper switch
+GROUP_REACH = 1.5  # um, switch gates closer than twice this form one group
 
 
 class MeasureError(Exception):
@@ -55,144 +48,243 @@ def um(layout, value):
     return value * layout.dbu
 
 
-# LATCH-UP: N+ OUTSIDE A WELL TO THE NEAREST SUBSTRATE TIE
+# CONNECTIVITY
 
-def latchup_distance(layout, top):
-    activ, psd, nwell = (region(layout, top, s) for s in (ACTIV, PSD, NWELL))
-    nplus = activ - psd - nwell
-    ties = (activ & psd) - nwell
-    if nplus.is_empty():
-        raise MeasureError("no N+ area outside a well: nothing to measure")
-    if ties.is_empty():
-        return math.inf
-    tie_boxes = [p.bbox() for p in ties.each()]
-    step = int(round(LATCHUP_SAMPLE / layout.dbu))
-    worst = 0.0
-    for polygon in nplus.each():
-        box = polygon.bbox()
-        for x in _samples(box.left, box.right, step):
-            for y in _samples(box.bottom, box.top, step):
-                point = pya.Point(x, y)
-                if not polygon.inside(point):
-                    continue
-                nearest = min(_box_distance(b, x, y) for b in tie_boxes)
-                worst = max(worst, nearest)
-    return um(layout, worst)
+class Drawn:
+    """The GDS with its nets, as far as diffusion, poly and the metals join them."""
 
-
-def _samples(low, high, step):
-    values = list(range(low, high, step)) + [high]
-    return values
-
-
-def _box_distance(box, x, y):
-    dx = max(box.left - x, 0, x - box.right)
-    dy = max(box.bottom - y, 0, y - box.top)
-    return math.hypot(dx, dy)
-
-
-# SPACING BESIDE WIDE LINES
-
-def wide_spacing(layout, top):
-    """Least spacing found beside each rule's wide lines, or None where the layout has none."""
-    found = {}
-    for rule, layers, wider, run, _ in WIDE_RULES:
-        least = None
-        for name in layers:
-            metal = region(layout, top, METALS[name])
-            half = int(math.floor(wider / layout.dbu / 2))
-            wide = metal.sized(-half).sized(half) & metal
-            if wide.is_empty():
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+        activ, poly, cont = (_layer(l2n, layout, spec, name) for spec, name in
+                             ((ACTIV, "activ"), (GATPOLY, "poly"), (CONT, "cont")))
+        diffusion = activ - poly
+        l2n.register(diffusion, "diffusion")
+        l2n.connect(diffusion)
+        l2n.connect(poly)
+        l2n.connect(cont)
+        l2n.connect(cont, diffusion)
+        l2n.connect(cont, poly)
+        metals = {}
+        for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+            index = layout.find_layer(*METALS[name])
+            if index is not None:
+                metals[name] = l2n.make_layer(index, name)
+                l2n.connect(metals[name])
+        if "Metal1" in metals:
+            l2n.connect(cont, metals["Metal1"])
+        for lower, spec, upper in VIAS:
+            index = layout.find_layer(*spec)
+            if index is None or lower not in metals or upper not in metals:
                 continue
-            for polygon in metal.each():
-                own = pya.Region(polygon)
-                part = wide & own
-                if part.is_empty():
-                    continue
-                others = metal - own
-                pairs = part.separation_check(others, int(SEARCH / layout.dbu), False, pya.Metrics.Projection,
-                                              None, int(run / layout.dbu))
-                for pair in pairs.each():
-                    distance = um(layout, pair.distance())
-                    least = distance if least is None else min(least, distance)
-        found[rule] = least
-    return found
+            via = l2n.make_layer(index, f"via_{lower}")
+            l2n.connect(via)
+            l2n.connect(via, metals[lower])
+            l2n.connect(via, metals[upper])
+        l2n.extract_netlist()
+        self.l2n, self.poly, self.diffusion = l2n, poly, diffusion
+        self.gates = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
+        self.wells = region(layout, top, NWELL)
 
+    def gate_net(self, gate):
+        centre = gate.bbox().center()
+        net = self.l2n.probe_net(self.poly, pya.DPoint(um(self.layout, centre.x), um(self.layout, centre.y)))
+        if net is None:
+            raise MeasureError(f"gate at {centre} has no net")
+        return net.cluster_id
 
-def wide_margin(spacing):
-    """Least of (space found - rule) over the rules that found a wide line."""
-    margins = [spacing[rule] - least for rule, _, _, _, least in WIDE_RULES if spacing[rule] is not None]
-    if not margins:
-        raise MeasureError("no wide line on any metal: the wide-line rules found nothing to measure")
-    return min(margins)
+    def tied_in(self, gate, well_region):
+        """Whether the gate's net reaches diffusion inside the well, as a dummy's does."""
+        centre = gate.bbox().center()
+        net = self.l2n.probe_net(self.poly, pya.DPoint(um(self.layout, centre.x), um(self.layout, centre.y)))
+        shapes = self.l2n.shapes_of_net(net, self.diffusion, True)
+        return not (shapes & well_region).is_empty()
+
+    def unit_wells(self, unit):
+        """Each well that holds unit gates: its box, its device gates by net, and its rows of letters.
+
+        A row lists the unit gates at one height from left to right, each as its gate net's cluster id
+        or "D" for a dummy tied inside the well.
+        """
+        units = [p for p in self.gates.each() if _is_unit(self.layout, p, unit)]
+        found = []
+        for well in self.wells.each():
+            well_region = pya.Region(well)
+            inside = [g for g in units if not (pya.Region(g) & well_region).is_empty()]
+            if not inside:
+                continue
+            devices, rows = {}, {}
+            for gate in inside:
+                tag = "D" if self.tied_in(gate, well_region) else self.gate_net(gate)
+                if tag != "D":
+                    devices.setdefault(tag, []).append(gate)
+                centre = gate.bbox().center()
+                rows.setdefault(round(um(self.layout, centre.y), 1), []).append((centre.x, tag))
+            ordered = [[tag for _, tag in sorted(rows[y])] for y in sorted(rows, reverse=True)]
+            found.append({"box": well.bbox(), "devices": devices, "rows": ordered})
+        return found
 
 
 # CENTROIDS OF THE PAIRS
 
-def centroid_separation(layout, top, unit):
-    """Each well's two gate nets of unit gates (dummies, tied inside the well, left out), with their centroids.
-
-    A unit gate is a channel of the pair's unit size, unit = (w, l) in um.
-    """
-    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
-    activ, poly, cont = (_layer(l2n, layout, spec, name) for spec, name in
-                         ((ACTIV, "activ"), (GATPOLY, "poly"), (CONT, "cont")))
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-    l2n.connect(diffusion)
-    l2n.connect(poly)
-    l2n.connect(cont)
-    l2n.connect(cont, diffusion)
-    l2n.connect(cont, poly)
-    metals = {}
-    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-        index = layout.find_layer(*METALS[name])
-        if index is not None:
-            metals[name] = l2n.make_layer(index, name)
-            l2n.connect(metals[name])
-    if "Metal1" in metals:
-        l2n.connect(cont, metals["Metal1"])
-    for lower, spec, upper in VIAS:
-        index = layout.find_layer(*spec)
-        if index is None or lower not in metals or upper not in metals:
-            continue
-        via = l2n.make_layer(index, f"via_{lower}")
-        l2n.connect(via)
-        l2n.connect(via, metals[lower])
-        l2n.connect(via, metals[upper])
-    l2n.extract_netlist()
-
-    gates = pya.Region([p for p in (region(layout, top, GATPOLY) & region(layout, top, ACTIV)).each()
-                        if _is_unit(layout, p, unit)])
-    wells = region(layout, top, NWELL)
+def centroid_separation(drawn, unit):
+    """Distance between the gate centroids of the two devices in each well of unit gates."""
     result = []
-    for well in wells.each():
-        well_region = pya.Region(well)
-        groups = {}
-        for gate in (gates & well_region).each():
-            centre = gate.bbox().center()
-            net = l2n.probe_net(poly, pya.DPoint(um(layout, centre.x), um(layout, centre.y)))
-            if net is None:
-                raise MeasureError(f"gate at {centre} has no net")
-            groups.setdefault(net.cluster_id, []).append(gate)
-        devices = []
-        for members in groups.values():
-            tied = _touches_well_diffusion(l2n, poly, diffusion, members[0], well_region, layout)
-            if not tied:
-                devices.append(members)
-        if not devices:
-            continue
+    for well in drawn.unit_wells(unit):
+        devices = list(well["devices"].values())
         if len(devices) != 2:
             raise MeasureError(f"a well holds {len(devices)} gate nets of unit devices, not two")
         centres = [_centroid(members) for members in devices]
         separation = math.hypot(centres[0][0] - centres[1][0], centres[0][1] - centres[1][1])
-        box = well.bbox()
-        result.append({"well": (um(layout, box.left), um(layout, box.bottom)),
+        box = well["box"]
+        result.append({"well": (um(drawn.layout, box.left), um(drawn.layout, box.bottom)),
                        "units": sorted(len(m) for m in devices),
-                       "separation": um(layout, separation)})
+                       "separation": um(drawn.layout, separation)})
     if not result:
         raise MeasureError("no well holds a pair of unit devices")
     return result
+
+
+# PATTERN OF THE PAIR ARRAYS
+
+def row_errors(row, expected):
+    """Wrong positions in one drawn row against the pattern's, each missing end dummy counting one.
+
+    row is a string of letters with "D" for a dummy; expected holds the letters alone.
+    """
+    errors = 0
+    inner = row
+    for end in (0, -1):
+        if inner and inner[end] == "D":
+            inner = inner[1:] if end == 0 else inner[:-1]
+        else:
+            errors += 1
+    errors += sum(1 for a, b in zip(inner, expected) if a != b)
+    return errors + abs(len(inner) - len(expected))
+
+
+def array_errors(rows, pattern):
+    """Errors of one array, rows of net tags from the top, under the better naming of its two nets."""
+    nets = sorted({tag for row in rows for tag in row if tag != "D"}, key=str)
+    if len(nets) != 2:
+        raise MeasureError(f"an array holds {len(nets)} device nets, not two")
+    best = None
+    for first, second in (nets, nets[::-1]):
+        names = {first: "A", second: "B", "D": "D"}
+        lettered = ["".join(names[tag] for tag in row) for row in rows]
+        errors = sum(row_errors(r, e) for r, e in zip(lettered, pattern))
+        errors += sum(len(e) + 2 for e in pattern[len(lettered):])
+        errors += sum(len(r) for r in lettered[len(pattern):])
+        if best is None or errors < best[0]:
+            best = (errors, lettered)
+    return best
+
+
+def pattern_errors(drawn, unit, pattern):
+    """Every pair array (the wells whose units share two gate nets) against the pattern, row by row."""
+    arrays = {}
+    for well in drawn.unit_wells(unit):
+        key = frozenset(well["devices"])
+        top = max(well["box"].top, well["box"].bottom)
+        arrays.setdefault(key, []).append((top, well["rows"]))
+    if not arrays:
+        raise MeasureError("no array of unit gates to compare with the pattern")
+    result = []
+    for wells in arrays.values():
+        rows = [row for _, well_rows in sorted(wells, key=lambda w: -w[0]) for row in well_rows]
+        errors, lettered = array_errors(rows, pattern)
+        result.append({"rows": lettered, "errors": errors})
+    return result
+
+
+# GUARD RINGS
+
+def ring_holes(layout, top):
+    """The holes of every closed P+ ring outside the wells, as regions."""
+    pplus = (region(layout, top, ACTIV) & region(layout, top, PSD)) - region(layout, top, NWELL)
+    holes = []
+    for polygon in pplus.merged().each():
+        for k in range(polygon.holes()):
+            holes.append(pya.Region(pya.Polygon(list(polygon.each_point_hole(k)))))
+    return holes
+
+
+def switch_groups(drawn):
+    """Boxes of the chopper groups: gates no longer than SWITCH_L, clustered by GROUP_REACH."""
+    switches = pya.Region([p for p in drawn.gates.each()
+                           if min(p.bbox().width(), p.bbox().height()) * drawn.layout.dbu <= SWITCH_L + 1e-6])
+    reach = int(round(GROUP_REACH / drawn.layout.dbu))
+    boxes = []
+    for cluster in switches.sized(reach).merged().each():
+        members = switches & pya.Region(cluster)
+        boxes.append(members.bbox())
+    return boxes
+
+
+def unringed(drawn, unit):
+    """Pair wells and chopper groups that no closed P+ ring encloses, and how many were looked at."""
+    holes = ring_holes(drawn.layout, drawn.top)
+    items = [("pair well", w["box"]) for w in drawn.unit_wells(unit)] + \
+            [("chopper group", b) for b in switch_groups(drawn)]
+    if not any(kind == "pair well" for kind, _ in items) or not any(kind == "chopper group" for kind, _ in items):
+        raise MeasureError("no pair well or no chopper group found to look for rings")
+    missing = []
+    for kind, box in items:
+        if not any((pya.Region(box) - hole).is_empty() for hole in holes):
+            missing.append((kind, box))
+    return missing, items
+
+
+# MIRROR PAIRS OF NETS
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def capacitances(path):
+    """Wiring capacitance between each two nets of an extracted netlist, in fF."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+    caps = {}
+    for line in lines:
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise MeasureError(f"{path}: unread capacitor line {line!r}")
+        value = fields[3].lower()
+        scale = SUFFIX.get(value[-1], 1.0) if value[-1].isalpha() else 1.0
+        try:
+            farad = float(value[:-1] if value[-1].isalpha() else value) * scale
+        except ValueError as error:
+            raise MeasureError(f"{path}: unread capacitor value in {line!r}") from error
+        key = frozenset(fields[1:3])
+        caps[key] = caps.get(key, 0.0) + farad * 1e15
+    if not caps:
+        raise MeasureError(f"{path}: no wiring capacitance")
+    return caps
+
+
+def mirror_difference(caps, partner):
+    """Largest difference between a net pair's capacitance and its mirror pair's, in fF.
+
+    The mirror of a pair has every net replaced by its partner; nets without one map to themselves.
+    """
+    unlabelled = sorted({net for key in caps for net in key if "#" in net or net.startswith(("a_", "w_"))})
+    if unlabelled:
+        raise MeasureError(f"nets without labels ({', '.join(unlabelled[:4])}) carry capacitance: this block "
+                           "has no fill, and pairing such nets by position is not built")
+    worst = (0.0, None)
+    for key, value in caps.items():
+        mirror = frozenset(partner.get(net, net) for net in key)
+        if mirror == key:
+            continue
+        difference = abs(value - caps.get(mirror, 0.0))
+        if difference > worst[0]:
+            worst = (difference, tuple(sorted(key)))
+    return worst
 
 
 def _is_unit(layout, polygon, unit):
@@ -232,13 +324,6 @@ def _layer(l2n, layout, spec, name):
     return l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
 
 
-def _touches_well_diffusion(l2n, poly, diffusion, gate, well_region, layout):
-    centre = gate.bbox().center()
-    net = l2n.probe_net(poly, pya.DPoint(um(layout, centre.x), um(layout, centre.y)))
-    shapes = l2n.shapes_of_net(net, diffusion, True)
-    return not (shapes & well_region).is_empty()
-
-
 def _centroid(members):
     area = sum(p.area() for p in members)
     x = sum(p.area() * p.bbox().center().x for p in members) / area
@@ -246,56 +331,64 @@ def _centroid(members):
     return x, y
 
 
-def main(path, unit, netlist=None):
+def first_stage(path, partition, netlist):
     layout, top = load(path)
-    if netlist:
-        drawn, extracted = unit_gates(layout, top, unit), netlist_units(netlist, unit)
-        print(f"# {drawn} unit gates drawn, {extracted} unit devices in {netlist}")
-        if drawn != extracted or drawn == 0:
-            raise MeasureError(f"the GDS holds {drawn} unit gates and the netlist {extracted} unit devices")
-    lu = latchup_distance(layout, top)
-    print(f"latchup_distance_um = {lu:.3f}" if math.isfinite(lu) else "# no substrate tie outside a well")
-    if not math.isfinite(lu):
-        return 1
+    unit, pattern = partition["unit"], partition["pattern"]
+    drawn, extracted = unit_gates(layout, top, unit), netlist_units(netlist, unit)
+    print(f"# {drawn} unit gates drawn, {extracted} unit devices in {netlist}")
+    if drawn != extracted or drawn == 0:
+        raise MeasureError(f"the GDS holds {drawn} unit gates and the netlist {extracted} unit devices")
+    drawn = Drawn(layout, top)
 
-    spacing = wide_spacing(layout, top)
-    for rule, layers, wider, run, least in WIDE_RULES:
-        found = spacing[rule]
-        if found is None:
-            print(f"# {rule}: no line on {', '.join(layers)} wider than {wider:g} um")
-        else:
-            print(f"# {rule}: least space {found:.3f} um beside lines wider than {wider:g} um, rule {least:g} um")
-    print(f"wide_space_margin_um = {wide_margin(spacing):.3f}")
-
-    pairs = centroid_separation(layout, top, unit)
+    pairs = centroid_separation(drawn, unit)
     for pair in pairs:
         print(f"# well at {pair['well'][0]:.2f}, {pair['well'][1]:.2f} um: units {pair['units']}, "
               f"centroids {pair['separation']:.4f} um apart")
-    worst = max(p["separation"] for p in pairs)
-    print(f"centroid_separation_um = {worst:.4f}")
+    print(f"centroid_separation_um = {max(p['separation'] for p in pairs):.4f}")
+
+    arrays = pattern_errors(drawn, unit, pattern)
+    for array in arrays:
+        print(f"# array drawn {' / '.join(array['rows'])} against {' / '.join(pattern)}: {array['errors']} errors")
+    print(f"pattern_errors = {sum(a['errors'] for a in arrays)}")
+
+    missing, items = unringed(drawn, unit)
+    for kind, box in missing:
+        print(f"# {kind} at {um(layout, box.left):.2f}, {um(layout, box.bottom):.2f} um has no closed P+ ring")
+    print(f"# {len(items)} pair wells and chopper groups looked at")
+    print(f"rings_missing = {len(missing)}")
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from tafbridge_fs import PARTNER
+    difference, pair = mirror_difference(capacitances(netlist), PARTNER)
+    if pair:
+        print(f"# largest mirror difference on {pair[0]} to {pair[1]}")
+    print(f"mirror_difference_ff = {difference:.4f}")
     return 0
 
 
-def unit_of(partition):
+def read_partition(path):
     try:
-        with open(partition) as f:
+        with open(path) as f:
             record = json.load(f)
         unit = float(record["unit_w_um"]), float(record["unit_l_um"])
+        pattern = [str(row) for row in record["pattern"]]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise MeasureError(f"cannot read the unit size from {partition}: {error}") from error
+        raise MeasureError(f"cannot read the unit size and pattern from {path}: {error}") from error
     if not all(math.isfinite(v) and v > 0 for v in unit):
-        raise MeasureError(f"{partition}: unit size {unit} is not positive")
-    return unit
+        raise MeasureError(f"{path}: unit size {unit} is not positive")
+    if not pattern or any(set(row) - {"A", "B"} for row in pattern):
+        raise MeasureError(f"{path}: the pattern must be rows of A and B")
+    return {"unit": unit, "pattern": pattern}
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python3 layout/measure.py")
     parser.add_argument("gds")
     parser.add_argument("--partition", default="budget/partition.json", help="default %(default)s")
-    parser.add_argument("--netlist", help="extracted netlist whose unit devices must match the GDS")
+    parser.add_argument("--netlist", required=True, help="the extracted netlist of the same GDS")
     args = parser.parse_args()
     try:
-        sys.exit(main(args.gds, unit_of(args.partition), args.netlist))
+        sys.exit(first_stage(args.gds, read_partition(args.partition), args.netlist))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,390 +1,49 @@
 import json
+import os
+import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from parts import (ACTIV, CONT, GATPOLY, LINE, METAL2, METAL3, METAL4, METAL4_PIN, METAL4_TEXT, NWELL, TGO, VIA2, VIA3,
+                   Canvas, Mos, Tie, boundary_and_nofill, dummy, ring, ring_tap, shield, snap, unit_row)
+
 PARTITION = "budget/partition.json"
 CELL = "tafbridge_fs"
-GRID = 0.005
 
-# LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-TGO = (44, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL4_PIN = (50, 2)
-METAL4_TEXT = (50, 25)
-
-# ROUTING PITCHES
-TRACK = 0.3  # M3 track and M2/M4 line width
-PITCH = 0.7
-WIDE = 0.8  # supply tracks and spines, over the wide-line threshold
-GROUP_GAP = 3.0  # extra space between track groups
-VIA = 0.19
-MARGIN = 1.6  # row edge to first track
-DEVICE_GAP = 1.0  # active to active inside a row
-CHOPPER_GAP = 3.0  # the same in the rows that hold the choppers
-TIE_W = 0.5
+# The block is drawn as one half and that half turned by 180 degrees about the origin, with every
+# net of side 1 taking its partner's place. Each device of side 1 then sees exactly what its
+# partner sees, so every coupling of a net pair is equal in the extraction.
+PARTNER = {"inp": "inn", "tapn": "tapp", "ga1": "ga2", "gb1": "gb2", "fx1": "fx2", "y1": "y2", "z1": "z2",
+           "t1": "t2", "o1": "o2"}
+PARTNER.update({b: a for a, b in list(PARTNER.items())})
+SIDE1 = {"inp", "tapn", "ga1", "gb1", "fx1", "y1", "z1", "t1", "o1"}
 
 PORTS = ["inp", "inn", "tapp", "tapn", "o1", "o2", "vbt", "vbn", "vcn", "vcp", "vtop", "vhi",
          "ph", "phb", "vdda", "vss"]
 SUPPLIES = ("vdda", "vss")
+QUIET = "vss_ring"  # rings and shields, joined to vss only at its pin
 
+# Tracks and spines come in these groups, with a grounded shield between groups.
+GROUPS = [("ph", "phb"), ("vss", QUIET), ("vdda",), ("sa", "sb"), ("fx1", "fx2"), ("ga1", "ga2"),
+          ("gb1", "gb2"), ("y1", "y2"), ("z1", "z2"), ("t1", "t2"), ("o1", "o2"), ("inp", "inn"),
+          ("tapp", "tapn"), ("vbt",), ("vbn",), ("vcn",), ("vcp",), ("vtop",), ("vhi",)]
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Device:
-    """A PCell MOS with its active's lower-left corner at (x, y), gate vertical.
-
-    The left diffusion is routed down, the right diffusion and the gate up.
-    """
-
-    def __init__(self, name, kind, w, l, left, gate, right):
-        self.name, self.kind, self.w, self.l = name, kind, w, l
-        self.left, self.gate, self.right = left, gate, right
-        self.x = self.y = 0.0
-
-    @property
-    def width(self):
-        return self.l + 0.68
-
-    @property
-    def height(self):
-        return self.w
-
-    def terminals(self):
-        """(net, x of the via column, y where the M2 line starts, direction)."""
-        x, y, w, l = self.x, self.y, self.w, self.l
-        return [(self.left, x + 0.15, y + 0.35, "down"),
-                (self.right, x + l + 0.53, y + w - 0.35, "up"),
-                (self.gate, x + 0.15, y + w + 0.6, "up")]
-
-
-class Tie:
-    """A well or substrate tie strip along the row, contacts all along its length."""
-
-    def __init__(self, name, net, height, substrate):
-        self.name, self.net, self.height, self.substrate = name, net, height, substrate
-        self.x = self.y = 0.0
-
-    @property
-    def width(self):
-        return TIE_W
-
-    def terminals(self):
-        return [(self.net, self.x + TIE_W / 2, self.y + 0.35, "down")]
-
-
-class Builder:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(CELL)
-        self.layers = {}
-        self.cells = {}
-
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
-
-    def box(self, spec, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.top.shapes(self.layer(spec)).insert(pya.DBox(x0, y0, x1, y1))
-
-    def text(self, spec, label, x, y):
-        self.top.shapes(self.layer(spec)).insert(pya.DText(label, snap(x), snap(y)))
-
-    def pcell(self, kind, w, l):
-        key = (kind, w, l)
-        if key not in self.cells:
-            params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}
-            cell = self.layout.create_cell(kind, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"the kit's PCell library gave no {kind}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def via(self, spec, x, y):
-        h = VIA / 2
-        self.box(spec, x - h, y - h, x + h, y + h)
-
-    # DEVICES AND TIES
-
-    def device(self, d):
-        cell = self.pcell(d.kind, d.w, d.l)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(d.x), snap(d.y)))))
-        x, y, w, l = d.x, d.y, d.w, d.l
-
-        # gate pad above the active, over the left diffusion's column
-        self.box(GATPOLY, x, y + w + 0.18, x + 0.34 + l, y + w + 0.68)
-        self.box(CONT, x + 0.07, y + w + 0.30, x + 0.23, y + w + 0.46)
-        self.box(METAL1, x, y + w + 0.25, x + 0.3, y + w + 0.95)
-        self.via(VIA1, x + 0.15, y + w + 0.755)
-
-        # left and right diffusion landings
-        self.box(METAL1, x, y, x + 0.3, y + 0.45)
-        self.via(VIA1, x + 0.15, y + 0.2)
-        self.box(METAL1, x + l + 0.38, y + w - 0.45, x + l + 0.68, y + w)
-        self.via(VIA1, x + l + 0.53, y + w - 0.2)
-
-    def tie(self, t):
-        x, y, h = t.x, t.y, t.height
-        self.box(ACTIV, x, y, x + TIE_W, y + h)
-        self.box(METAL1, x + 0.1, y, x + 0.4, y + h)
-        count = int((h - 0.34) / 0.36) + 1
-        start = y + (h - (count * 0.36 - 0.2)) / 2
-        for k in range(count):
-            cy = start + k * 0.36
-            self.box(CONT, x + 0.17, cy, x + 0.33, cy + 0.16)
-        if t.substrate:
-            self.box(PSD, x - 0.1, y - 0.1, x + TIE_W + 0.1, y + h + 0.1)
-        self.via(VIA1, x + TIE_W / 2, y + 0.2)
-
-
-class Row:
-    """Devices and ties side by side, bottom-aligned, in one well or in the substrate."""
-
-    def __init__(self, segments, gap=DEVICE_GAP):
-        self.segments = segments  # [(well net or None, [items])]
-        self.gap = gap
-        self.y = 0.0
-
-    @property
-    def items(self):
-        return [item for _, items in self.segments for item in items]
-
-    @property
-    def height(self):
-        return max(item.height for item in self.items)
-
-    def place(self, x0, y, segment_gap):
-        self.y = y
-        x = x0
-        self.boxes = []
-        for well, items in self.segments:
-            start = x
-            for item in items:
-                item.x, item.y = x, y
-                x += item.width + self.gap
-            self.boxes.append((well, start, x - self.gap))
-            x += segment_gap - self.gap
-        self.right = x
-
-
-def pair_row(unit, pattern_row, pair, source, gates, drains, extra):
-    """One row of a pair's common-centroid pattern, with a dummy and a well tie at each end.
-
-    A third well tie sits at the row's centre, where it keeps the pattern symmetric: with 2.5 um
-    units the middle of the row would otherwise lie more than 20 um from a tie (LU.a).
-    """
-    w, l = unit
-    items = [Tie(f"tie_{source}_l", source, w, False),
-             Device(f"dummy_{source}_l", "pmosHV", w, l, source, source, source)]
-    counts = {"A": 0, "B": 0}
-    for k, letter in enumerate(pattern_row):
-        if k == len(pattern_row) // 2:
-            items.append(Tie(f"tie_{source}_m", source, w, False))
-        side = 1 if letter == "A" else 2
-        counts[letter] += 1
-        items.append(Device(f"x{pair}{side}_{counts[letter]}", "pmosHV", w, l,
-                            source, gates[side - 1], drains[side - 1]))
-    items.append(Device(f"dummy_{source}_r", "pmosHV", w, l, source, source, source))
-    items += extra
-    items.append(Tie(f"tie_{source}_r", source, w, False))
-    return items
-
-
-def build(out):
-    with open(PARTITION) as f:
-        partition = json.load(f)
-    unit = (partition["unit_w_um"], partition["unit_l_um"])
-    pattern = partition["pattern"]
-    if partition["units_per_device"] * 2 != sum(len(r) for r in pattern) or len(pattern) != 2:
-        raise ValueError(f"{PARTITION}: expected two pattern rows holding both devices' units")
-
-    # NMOS ROW: sinks, cascodes, output chopper, input choppers
-    sub = lambda name: Tie(name, "vss", 80.0, True)
-    nmos = [
-        sub("ptap_n0"),
-        Device("xs1", "nmosHV", 63.6, 28.3, "vss", "vbn", "fx1"),
-        sub("ptap_n1"),
-        Device("xs2", "nmosHV", 63.6, 28.3, "vss", "vbn", "fx2"),
-        sub("ptap_n2"),
-        Device("xcn1", "nmosHV", 80, 8, "y1", "vcn", "o1"),
-        Device("xcn2", "nmosHV", 80, 8, "y2", "vcn", "o2"),
-        sub("ptap_n2b"),
-        Device("xcnsa", "nmosHV", 4, 0.45, "y1", "ph", "fx1"),
-        Device("xcnsb", "nmosHV", 4, 0.45, "y2", "ph", "fx2"),
-        Device("xcnxa", "nmosHV", 4, 0.45, "y2", "phb", "fx1"),
-        Device("xcnxb", "nmosHV", 4, 0.45, "y1", "phb", "fx2"),
-        sub("ptap_n3"),
-        Device("xc1sn", "nmosHV", 10, 0.45, "inp", "ph", "ga1"),
-        Device("xc1tn", "nmosHV", 10, 0.45, "inn", "ph", "ga2"),
-        Device("xc1xn", "nmosHV", 10, 0.45, "inp", "phb", "ga2"),
-        Device("xc1yn", "nmosHV", 10, 0.45, "inn", "phb", "ga1"),
-        Device("xc2sn", "nmosHV", 10, 0.45, "tapn", "ph", "gb1"),
-        Device("xc2tn", "nmosHV", 10, 0.45, "tapp", "ph", "gb2"),
-        Device("xc2xn", "nmosHV", 10, 0.45, "tapn", "phb", "gb2"),
-        Device("xc2yn", "nmosHV", 10, 0.45, "tapp", "phb", "gb1"),
-        sub("ptap_n4"),
-    ]
-
-    # PMOS ROW ON VDDA: tails, input choppers, top sources, output chopper, cascodes
-    ntap = lambda name: Tie(name, "vdda", 80.0, False)
-    pmos = [
-        ntap("ntap_p0"),
-        Device("xta", "pmosHV", 45, 4.5, "vdda", "vbt", "sa"),
-        Device("xtb", "pmosHV", 45, 4.5, "vdda", "vbt", "sb"),
-        ntap("ntap_p1"),
-        Device("xc1sp", "pmosHV", 20, 0.4, "inp", "phb", "ga1"),
-        Device("xc1tp", "pmosHV", 20, 0.4, "inn", "phb", "ga2"),
-        Device("xc1xp", "pmosHV", 20, 0.4, "inp", "ph", "ga2"),
-        Device("xc1yp", "pmosHV", 20, 0.4, "inn", "ph", "ga1"),
-        Device("xc2sp", "pmosHV", 20, 0.4, "tapn", "phb", "gb1"),
-        Device("xc2tp", "pmosHV", 20, 0.4, "tapp", "phb", "gb2"),
-        Device("xc2xp", "pmosHV", 20, 0.4, "tapn", "ph", "gb2"),
-        Device("xc2yp", "pmosHV", 20, 0.4, "tapp", "ph", "gb1"),
-        ntap("ntap_p2"),
-        Device("xt1", "pmosHV", 24, 8, "vdda", "vtop", "t1"),
-        Device("xt2", "pmosHV", 24, 8, "vdda", "vtop", "t2"),
-        ntap("ntap_p3"),
-        Device("xcpsa", "pmosHV", 8, 0.4, "t1", "phb", "z1"),
-        Device("xcpsb", "pmosHV", 8, 0.4, "t2", "phb", "z2"),
-        Device("xcpxa", "pmosHV", 8, 0.4, "t1", "ph", "z2"),
-        Device("xcpxb", "pmosHV", 8, 0.4, "t2", "ph", "z1"),
-        Device("xcp1", "pmosHV", 80, 2, "z1", "vcp", "o1"),
-        Device("xcp2", "pmosHV", 80, 2, "z2", "vcp", "o2"),
-        ntap("ntap_p4"),
-    ]
-
-    # PAIR ROWS: pair A in the well on sa, pair B with the spill devices in the well on sb
-    rows_pairs = []
-    for r, pattern_row in enumerate(pattern):
-        spill = [Device(f"xsp{r + 1}", "pmosHV", 20, 1, "sb", "vhi", f"fx{r + 1}")]
-        rows_pairs.append(Row([
-            ("sa", pair_row(unit, pattern_row, "a", "sa", ["ga1", "ga2"], ["fx1", "fx2"], [])),
-            ("sb", pair_row(unit, pattern_row, "b", "sb", ["gb1", "gb2"], ["fx1", "fx2"], spill)),
-        ]))
-
-    # The choppers' clock lines run beside the chopped nets of the next device, so these rows are
-    # spaced wider to keep that coupling small and alike on both sides.
-    rows = [Row([(None, nmos)], CHOPPER_GAP), Row([("vdda", pmos)], CHOPPER_GAP)] + rows_pairs
-
-    builder = Builder()
-    route(builder, rows)
-    builder.layout.write(out)
-
-
-def route(builder, rows):
-    """Place the rows with a routing channel between each two, then wire every terminal.
-
-    Each terminal drops an M2 line to an M3 track of its net in the channel on its side, and each
-    net's tracks meet an M4 spine of that net to the right of the rows.
-    """
-    # tracks needed on each side of each row
-    below = []
-    above = []
-    for row in rows:
-        nets_down, nets_up = [], []
-        for item in row.items:
-            for net, _, _, direction in item.terminals():
-                target = nets_down if direction == "down" else nets_up
-                if net not in target:
-                    target.append(net)
-        below.append(sorted(nets_down, key=net_order))
-        above.append(sorted(nets_up, key=net_order))
-
-    # channel c lies below row c; channel len(rows) is on top
-    y = 0.0
-    track_y = {}  # (channel, side, net) -> y
-    for c in range(len(rows) + 1):
-        groups = []
-        if c > 0:
-            groups.append(("lower", above[c - 1]))
-        if c < len(rows):
-            groups.append(("upper", below[c]))
-        y += MARGIN
-        for side, nets in groups:
-            centres, y = stack(nets, y)
-            for net, centre in centres.items():
-                track_y[(c, side, net)] = centre
-            y += PITCH - TRACK + GROUP_GAP
-        y += MARGIN
-        if c < len(rows):
-            rows[c].place(0.0, y, segment_gap=6.0)
-            y += rows[c].height + 1.0
-    top = y
-
-    # devices, ties, wells; a pair's two rows share one well
-    extents = {}
-    for row in rows:
-        for item in row.items:
-            (builder.device if isinstance(item, Device) else builder.tie)(item)
-        for well, x0, x1 in row.boxes:
-            box = (x0 - 0.7, row.y - 0.8, x1 + 0.7, row.y + row.height + 1.3)
-            if well is None:
-                builder.box(TGO, *box)
-                continue
-            old = extents.get(well, box)
-            extents[well] = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
-    for box in extents.values():
-        builder.box(TGO, *box)
-        builder.box(NWELL, *box)
-
-    # spines
-    nets = sorted({net for (_, _, net) in track_y}, key=net_order)
-    x_right = max(row.right for row in rows) + 2.0
-    spine_x, _ = stack(nets, x_right)
-
-    # terminals to tracks
-    reach = {}
-    for c, row in enumerate(rows):
-        for item in row.items:
-            for net, tx, ty, direction in item.terminals():
-                key = (c, "upper", net) if direction == "down" else (c + 1, "lower", net)
-                yt = track_y[key]
-                builder.box(METAL2, tx - TRACK / 2, min(ty, yt) - 0.2, tx + TRACK / 2, max(ty, yt) + 0.2)
-                builder.via(VIA2, tx, yt)
-                reach.setdefault(key, []).append(tx)
-
-    # tracks to spines
-    for key, xs in reach.items():
-        net = key[2]
-        yt = track_y[key]
-        width = WIDE if net in SUPPLIES else TRACK
-        builder.box(METAL3, min(xs) - 0.25, yt - width / 2, spine_x[net] + 0.25, yt + width / 2)
-        builder.via(VIA3, spine_x[net], yt)
-    for net in nets:
-        ys = [track_y[key] for key in reach if key[2] == net]
-        width = WIDE if net in SUPPLIES else TRACK
-        x = spine_x[net]
-        y0, y1 = min(ys) - 0.25, max(ys) + 0.25
-        if net in PORTS:
-            y1 = top + 1.0
-            builder.box(METAL4_PIN, x - width / 2, y1 - 0.8, x + width / 2, y1)
-            builder.text(METAL4_TEXT, net, x, y1 - 0.4)
-        builder.box(METAL4, x - width / 2, y0, x + width / 2, y1)
-
-
-# Tracks and spines come in these groups, with GROUP_GAP between groups, so that the two nets of a
-# differential pair sit side by side and see the same neighbours. The chopper clocks come first, so
-# that their tracks lie next to the devices and no clock line crosses a chopped net's track.
-GROUPS = [("ph", "phb"), ("vss",), ("vdda",), ("sa", "sb"), ("fx1", "fx2"), ("ga1", "ga2"), ("gb1", "gb2"),
-          ("y1", "y2"), ("z1", "z2"), ("t1", "t2"), ("o1", "o2"), ("inp", "inn"), ("tapp", "tapn"),
-          ("vbt",), ("vbn",), ("vcn",), ("vcp",), ("vtop",), ("vhi",)]
+# ROUTING PITCHES
+PITCH = 0.7  # M3 tracks and M4 spines, centre to centre
+WIDE = 0.8  # supply tracks and spines
+PIN_PITCH = 2.0  # least distance between two pins on the top edge
+MARGIN = 1.0  # row extent to the first track
+AXIS_CLEAR = 0.6  # half's lowest track edge above the axis
+DEVICE_GAP = 1.0  # active to active inside a group
+GROUP_SPACE = 3.0  # between the outer edges of two groups
+RING_SPACE = 1.0  # a ring's inner edge to what it encloses
+RING_W = 0.5
+WELL_MARGIN = (0.7, 0.8, 0.7, 0.35)  # left, bottom, right, top (the top above the gate pads)
+RING_WELL_MARGIN = 0.7  # well beyond an n-well ring's N+ in thick oxide (NW.e1)
+NOFILL_GAP = 0.1  # between two pieces of the nofill marking
+PAD = 0.95  # gate pad and its landing above a device's active
 
 
 def net_order(net):
@@ -396,18 +55,368 @@ def group_of(net):
     return next(k for k, group in enumerate(GROUPS) if net in group)
 
 
-def stack(nets, start):
-    """Centre of each net's line, from start on, with GROUP_GAP between groups."""
-    position, previous = start, None
-    centres = {}
+def spine_class(net):
+    """The net whose right spine carries this net: itself, or its partner on side 1."""
+    return PARTNER[net] if net in PARTNER and net not in SIDE1 else net
+
+
+def width_of(net):
+    return WIDE if net in SUPPLIES else LINE
+
+
+class Group:
+    """Items side by side, bottom-aligned, optionally in a well, an n-well ring and a P+ ring."""
+
+    def __init__(self, items, well=None, nring=False, pring=False):
+        self.items, self.well, self.nring, self.pring = items, well, nring, pring
+
+    @property
+    def insets(self):
+        """Space between the items' box and the group's outer edge: left, bottom, right, top."""
+        inset = [0.0, 0.0, 0.0, 0.0]
+        if self.nring:
+            inset = [v + RING_SPACE + RING_W for v in inset]
+        if self.well:
+            inset = [v + m for v, m in zip(inset, self.well_margin)]
+        if self.pring:
+            inset = [v + RING_SPACE + RING_W for v in inset]
+        return inset
+
+    @property
+    def well_margin(self):
+        return (RING_WELL_MARGIN,) * 4 if self.nring else WELL_MARGIN
+
+    @property
+    def content_width(self):
+        return sum(item.width for item in self.items) + DEVICE_GAP * (len(self.items) - 1)
+
+    @property
+    def width(self):
+        left, _, right, _ = self.insets
+        return left + self.content_width + right
+
+    @property
+    def height(self):
+        return max(item.height for item in self.items)
+
+    def place(self, x, y):
+        left = self.insets[0]
+        cursor = x + left
+        for item in self.items:
+            item.x, item.y = cursor, y
+            cursor += item.width + DEVICE_GAP
+        self.content = (x + left, y, cursor - DEVICE_GAP, y + self.height + PAD)
+
+    def draw(self, canvas):
+        """Items, rings and well; returns the ring taps as terminals."""
+        for item in self.items:
+            item.draw(canvas)
+        taps = []
+        box = self.content
+        if self.nring:
+            inner = grow(box, RING_SPACE)
+            outer = ring(canvas, inner, substrate=False, width=RING_W)
+            taps.append((self.well,) + ring_tap(canvas, outer, outer[0] + RING_W / 2, RING_W))
+            box = outer
+        if self.well:
+            m = self.well_margin
+            box = (box[0] - m[0], box[1] - m[1], box[2] + m[2], box[3] + m[3])
+            canvas.box(NWELL, *box)
+        if self.pring:
+            outer = ring(canvas, grow(box, RING_SPACE), substrate=True, width=RING_W)
+            taps.append((QUIET,) + ring_tap(canvas, outer, outer[0] + RING_W / 2, RING_W))
+            box = outer
+        self.outer = box
+        return taps
+
+
+class Row:
+    def __init__(self, groups):
+        self.groups = groups
+
+    @property
+    def items(self):
+        return [item for group in self.groups for item in group.items]
+
+    def place(self, y):
+        """Centre the row on x = 0 with its lowest outer edge at y."""
+        bottom = max(group.insets[1] for group in self.groups)
+        top = max(group.height + PAD + group.insets[3] for group in self.groups)
+        width = sum(group.width for group in self.groups) + GROUP_SPACE * (len(self.groups) - 1)
+        x = -width / 2
+        self.y = y + bottom
+        for group in self.groups:
+            group.place(x, self.y)
+            x += group.width + GROUP_SPACE
+        self.bottom, self.top = y, self.y + top
+        self.left, self.right = -width / 2, width / 2
+
+
+def grow(box, d):
+    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
+
+
+def pmos(name, w, l, s, g, d):
+    return Mos(name, "pmosHV", w, l, s, g, d)
+
+
+def nmos(name, w, l, s, g, d):
+    return Mos(name, "nmosHV", w, l, s, g, d)
+
+
+def half_rows(partition):
+    """The devices of one half, from the axis outwards; the other half is their partners."""
+    w, l = partition["unit_w_um"], partition["unit_l_um"]
+    row1 = partition["pattern"][0]
+
+    # PAIRS: the first pattern row in this half, the second is its turned image
+    def pair(letter_nets, source, extra=()):
+        def unit(letter, count):
+            gate, drain = letter_nets[letter]
+            return pmos(f"x{source}{letter}{count}", w, l, source, gate, drain)
+        items = unit_row(row1, unit, lambda end: dummy(f"dummy_{source}_{end}", "pmosHV", w, l, source),
+                         lambda end: Tie(f"tie_{source}_{end}", source, w, False), middle_tie=True)
+        items[-1:-1] = list(extra)
+        return Group(items, well=source, pring=True)
+
+    pairs = Row([
+        pair({"A": ("ga1", "fx1"), "B": ("ga2", "fx2")}, "sa"),
+        pair({"A": ("gb1", "fx1"), "B": ("gb2", "fx2")}, "sb", [pmos("xsp1", 20, 1, "sb", "vhi", "fx1")]),
+    ])
+
+    # PMOS ON VDDA: tail units (A on sa, B on sb), top source, cascode; the chopper groups in rings
+    ntap = lambda name: Tie(name, "vdda", 80.0, False)
+    tail = lambda letter, count: pmos(f"xt{letter}{count}", 11.25, 4.5, "vdda", "vbt", "sa" if letter == "A" else "sb")
+    tails = unit_row("ABBA", tail, lambda end: dummy(f"dummy_t_{end}", "pmosHV", 11.25, 4.5, "vdda"),
+                     lambda end: Tie(f"ntap_t_{end}", "vdda", 11.25, False))
+    pdummy = lambda name: dummy(name, "pmosHV", 20, 0.4, "vdda")
+    pmos_row = Row([
+        Group([pdummy("dummy_c_l"),
+               pmos("xc1sp", 20, 0.4, "inp", "phb", "ga1"), pmos("xc1xp", 20, 0.4, "inp", "ph", "ga2"),
+               pmos("xc2sp", 20, 0.4, "tapn", "phb", "gb1"), pmos("xc2xp", 20, 0.4, "tapn", "ph", "gb2"),
+               pdummy("dummy_c_r")], well="vdda", nring=True, pring=True),
+        Group([dummy("dummy_p_l", "pmosHV", 8, 0.4, "vdda"),
+               pmos("xcpsa", 8, 0.4, "t1", "phb", "z1"), pmos("xcpxa", 8, 0.4, "t1", "ph", "z2"),
+               dummy("dummy_p_r", "pmosHV", 8, 0.4, "vdda")], well="vdda", nring=True, pring=True),
+        Group(tails + [pmos("xt1", 24, 8, "vdda", "vtop", "t1"), ntap("ntap_p1"),
+                       pmos("xcp1", 80, 2, "z1", "vcp", "o1"), ntap("ntap_p2")], well="vdda"),
+    ])
+
+    # NMOS: sink and cascode between substrate ties; the chopper groups in rings
+    ptap = lambda name: Tie(name, "vss", 80.0, True)
+    ndummy = lambda name, w: dummy(name, "nmosHV", w, 0.45, "vss")
+    nmos_row = Row([
+        Group([ndummy("dummy_i_l", 10),
+               nmos("xc1sn", 10, 0.45, "inp", "ph", "ga1"), nmos("xc1xn", 10, 0.45, "inp", "phb", "ga2"),
+               nmos("xc2sn", 10, 0.45, "tapn", "ph", "gb1"), nmos("xc2xn", 10, 0.45, "tapn", "phb", "gb2"),
+               ndummy("dummy_i_r", 10)], pring=True),
+        Group([ndummy("dummy_n_l", 4),
+               nmos("xcnsa", 4, 0.45, "y1", "ph", "fx1"), nmos("xcnxa", 4, 0.45, "y2", "phb", "fx1"),
+               ndummy("dummy_n_r", 4)], pring=True),
+        Group([ptap("ptap_0"), nmos("xs1", 63.6, 28.3, "vss", "vbn", "fx1"), ptap("ptap_1"),
+               nmos("xcn1", 80, 8, "y1", "vcn", "o1"), ptap("ptap_2")]),
+    ])
+    return [pairs, pmos_row, nmos_row]
+
+
+def build(out):
+    with open(PARTITION) as f:
+        partition = json.load(f)
+    pattern = partition["pattern"]
+    if len(pattern) != 2 or any(len(r) != len(pattern[0]) for r in pattern):
+        raise ValueError(f"{PARTITION}: expected two pattern rows of equal length")
+    turned = "".join({"A": "B", "B": "A"}[c] for c in reversed(pattern[0]))
+    if turned != pattern[1]:
+        raise ValueError(f"{PARTITION}: the second row must be the first turned by 180 degrees, {turned}")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(CELL)
+    half = layout.create_cell(f"{CELL}_half")
+    canvas = Canvas(layout, half)
+
+    rows = half_rows(partition)
+    for row in rows:
+        for item in row.items:
+            item.bind(canvas)
+    spines, height = route(canvas, rows)
+    split = rows[1].bottom - MARGIN / 2  # nofill pieces meet in the channel below the PMOS row
+
+    for angle in (0, 2):
+        top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(angle, False, 0, 0)))
+    for inst in list(top.each_inst()):
+        inst.flatten(1)
+    half.delete()
+
+    # PINS on the top edge: side 1 and shared nets on their right spine, side 2 on the left
+    pins = Canvas(layout, top)
+    for net in PORTS:
+        x = spines[spine_class(net)] * (-1 if net in PARTNER and net not in SIDE1 else 1)
+        w = width_of(net)
+        if net == "vss":
+            x = (spines["vss"] + spines[QUIET]) / 2
+            w = spines[QUIET] - spines["vss"] + WIDE / 2 + LINE / 2
+        pins.box(METAL4_PIN, x - w / 2, height - 0.8, x + w / 2, height)
+        pins.text(METAL4_TEXT, net, x, height - 0.4, size=1.5, down=True)
+
+    bbox = top.dbbox()
+    gap = NOFILL_GAP / 2
+    pieces = [(bbox.left, -split + gap, bbox.right, split - gap),
+              (bbox.left, split + gap, bbox.right, bbox.top),
+              (bbox.left, bbox.bottom, bbox.right, -split - gap)]
+    drawn = pya.Region()
+    for spec in (ACTIV, GATPOLY, CONT):
+        drawn += pya.Region(top.begin_shapes_rec(layout.layer(*spec)))
+    boundary_and_nofill(pins, (bbox.left, bbox.bottom, bbox.right, bbox.top), pieces, drawn.merged())
+    layout.write(out)
+
+
+def route(canvas, rows):
+    """Place the rows from the axis up, each with a channel below it, and wire every terminal.
+
+    Each terminal drops an M2 line to an M3 track of its net in the channel on its side. A track
+    ends on the net's M4 spine right of the rows, or left of them for a side-2 net; a shared net
+    has both and its tracks span them. Spines start on the axis, where the turned half continues them.
+    """
+    taps = {}  # row -> ring taps, known once the groups are drawn
+    below, above = [], []
+    for row in rows:
+        down, up = set(), set()
+        for item in row.items:
+            for net, _, _, direction in item.terminals():
+                (down if direction == "down" else up).add(net)
+        for group in row.groups:
+            if group.nring:
+                up.add(group.well)
+            if group.pring:
+                up.add(QUIET)
+        below.append(sorted(down, key=net_order))
+        above.append(sorted(up, key=net_order))
+
+    # channels and rows from the axis up; channel c lies below row c
+    y = AXIS_CLEAR - MARGIN
+    track_y, shields = {}, []
+    for c in range(len(rows) + 1):
+        sides = []
+        if c > 0:
+            sides.append(("lower", above[c - 1]))
+        if c < len(rows):
+            sides.append(("upper", below[c]))
+        y += MARGIN
+        first = True
+        for side, nets in sides:
+            if not first:
+                shields.append(y + PITCH - LINE + LINE / 2)
+                y += 2 * (PITCH - LINE) + LINE
+            centres, y, between = stack(nets, y)
+            shields += between
+            for net, centre in centres.items():
+                track_y[(c, side, net)] = centre
+            first = False
+        y += MARGIN
+        if c < len(rows):
+            rows[c].place(y)
+            y = rows[c].top
+    height = y + 1.0
+
+    # devices, rings, wells and thick oxide
+    for c, row in enumerate(rows):
+        taps[c] = []
+        for group in row.groups:
+            taps[c] += group.draw(canvas)
+        outer = [group.outer for group in row.groups]
+        left = min(o[0] for o in outer)
+        right = max(o[2] for o in outer)
+        bottom = min(o[1] for o in outer)
+        top_edge = max(o[3] for o in outer)
+        canvas.box(TGO, left - 0.7, bottom - 0.7, right + 0.7, top_edge + 0.7)
+
+    # spines: one per class right of the rows, mirrored on the left
+    classes = []
+    for (_, _, net) in track_y:
+        if spine_class(net) not in classes:
+            classes.append(spine_class(net))
+    classes = sorted(classes, key=net_order)
+    reach = max(row.right for row in rows) + 3.0
+    spine_x, edge, spine_shields = stack(classes, reach, pins=PORTS)
+
+    # terminals to tracks
+    reached = {}
+    for c, row in enumerate(rows):
+        terminals = [t for item in row.items for t in item.terminals()] + taps[c]
+        for net, tx, ty, direction in terminals:
+            key = (c, "upper", net) if direction == "down" else (c + 1, "lower", net)
+            yt = track_y[key]
+            canvas.box(METAL2, tx - LINE / 2, min(ty, yt) - 0.2, tx + LINE / 2, max(ty, yt) + 0.2)
+            canvas.via(VIA2, tx, yt)
+            reached.setdefault(key, []).append(tx)
+
+    # tracks to spines
+    for key, xs in reached.items():
+        net = key[2]
+        yt, w = track_y[key], width_of(net)
+        x_spine = spine_x[spine_class(net)]
+        if net in SIDE1 or net not in PARTNER:
+            ends = [x_spine]
+        else:
+            ends = [-x_spine]
+        if net not in PARTNER:
+            ends.append(-x_spine)
+        x0, x1 = min(xs + ends) - 0.25, max(xs + ends) + 0.25
+        canvas.box(METAL3, x0, yt - w / 2, x1, yt + w / 2)
+        for x in ends:
+            canvas.via(VIA3, x, yt)
+
+    # M3 shields across each channel, tied to every M4 shield and the quiet spines
+    outer_x = edge + 1.0
+    quiet_x = [x for s in spine_shields for x in (s, -s)] + [spine_x[QUIET], -spine_x[QUIET]]
+    for ys in shields:
+        shield(canvas, METAL3, -outer_x, ys - LINE / 2, outer_x, ys + LINE / 2)
+        for x in quiet_x:
+            canvas.via(VIA3, x, ys)
+
+    # spines from the axis to the top edge, and the M4 shields between their groups
+    for net in classes:
+        x, w = spine_x[net], width_of(net)
+        for sign in (1, -1):
+            canvas.box(METAL4, sign * x - w / 2, 0, sign * x + w / 2, height)
+    for s in spine_shields:
+        for sign in (1, -1):
+            canvas.box(METAL4, sign * s - LINE / 2, 0, sign * s + LINE / 2, height - 1.5)
+
+    # the quiet ground meets vss at the top edge, where the pin is
+    for sign in (1, -1):
+        x0, x1 = sorted((sign * spine_x["vss"], sign * spine_x[QUIET]))
+        canvas.box(METAL4, x0 - WIDE / 2, height - 0.8, x1 + WIDE / 2, height)
+    return spine_x, height
+
+
+def stack(nets, start, pins=()):
+    """Centre of each net's line from start on, a shield between groups, and pins PIN_PITCH apart.
+
+    The quiet ground's line counts as part of the vss pin, which spans both. Returns the centres,
+    the end, and the centres of the shields between groups.
+    """
+    position, previous, last_pin = start, None, None
+    centres, shields = {}, []
     for net in nets:
-        width = WIDE if net in SUPPLIES else TRACK
+        width = width_of(net)
         if previous is not None:
-            position += PITCH - TRACK + (GROUP_GAP if group_of(net) != previous else 0.0)
-        centres[net] = position + width / 2
+            if group_of(net) != previous:
+                shields.append(position + PITCH - LINE + LINE / 2)
+                position += 2 * (PITCH - LINE) + LINE
+            else:
+                position += PITCH - LINE
+        if net in pins and last_pin is not None and position - last_pin < PIN_PITCH:
+            position = last_pin + PIN_PITCH
+        centre = position + width / 2
+        if net in pins or (net == QUIET and "vss" in pins):
+            last_pin = position + width
+        centres[net] = centre
         position += width
         previous = group_of(net)
-    return centres, position
+    return centres, position, shields
 
 
 if __name__ == "__main__":

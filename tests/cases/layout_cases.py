@@ -1,4 +1,4 @@
-"""Small GDS cases for layout/measure.py, a clean case and a violation of each rule.
+"""Small GDS cases for layout/measure.py.
 
 Run as a script to write them into a folder: python3 tests/cases/layout_cases.py DIR
 """
@@ -9,12 +9,9 @@ import pya
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-TOPMETAL2 = (134, 0)
 
 
 def _write(path, boxes):
@@ -27,61 +24,72 @@ def _write(path, boxes):
     return path
 
 
-# LATCH-UP
-# An N+ area of 5 um x 5 um outside any well and one substrate tie starting gap um right of its left
-# edge, so the farthest point of the N+ area lies exactly gap um from the tie.
+# UNIT ARRAYS
+# Rows of unit gates of 8 um x 1 um, 4 um apart, over one active in a well. The gates of device A
+# are joined by a poly bar above the row, those of B by one below it, and a dummy's gate has its
+# own contact onto a strip of diffusion of the well beside its channel. Rows stack 30 um apart, and
+# poly lines left and right of them join the A bars and the B bars of every row.
 
-def latchup(folder, gap):
-    return _write(Path(folder) / f"latchup_{gap:g}.gds", [
-        (ACTIV, (0, 0, 5, 5)),
-        (ACTIV, (gap, 0, gap + 1, 5)),
-        (PSD, (gap - 0.1, -0.1, gap + 1.1, 5.1)),
-    ])
+def array(folder, name, rows, ring=True):
+    width = 4 * max(len(row) for row in rows)
+    boxes = []
+    for r, row in enumerate(rows):
+        y = -30 * r
+        boxes += [(NWELL, (-2, y - 4, width + 2, y + 14)), (ACTIV, (-0.5, y + 1, width, y + 9))]
+        a = [k for k, letter in enumerate(row) if letter == "A"]
+        b = [k for k, letter in enumerate(row) if letter == "B"]
+        for k, letter in enumerate(row):
+            x = 4 * k + 1
+            if letter == "A":
+                boxes.append((GATPOLY, (x, y + 0.5, x + 1, y + 12)))
+            elif letter == "B":
+                boxes.append((GATPOLY, (x, y - 1, x + 1, y + 9.5)))
+            else:
+                boxes.append((GATPOLY, (x, y + 0.5, x + 1, y + 9.5)))
+                boxes.append((ACTIV, (x + 1.2, y + 9, x + 2.2, y + 12)))
+                boxes.append((GATPOLY, (x, y + 9.5, x + 1.3, y + 10.5)))
+                boxes.append((CONT, (x + 1.1, y + 9.8, x + 1.5, y + 10.2)))
+        if a:
+            boxes.append((GATPOLY, (-1.5, y + 11, 4 * max(a) + 2, y + 12)))
+        if b:
+            boxes.append((GATPOLY, (4 * min(b) + 1, y - 1.5, width + 1, y - 0.5)))
+        if ring:
+            boxes += _ring((-4, y - 6, width + 4, y + 16))
+    bottom = -30 * (len(rows) - 1)
+    boxes += [(GATPOLY, (-1.5, bottom + 11, -1.0, 12)), (GATPOLY, (width + 0.5, bottom - 1.5, width + 1, -0.5))]
+    return _write(Path(folder) / f"{name}.gds", boxes)
 
 
-# SPACING BESIDE WIDE LINES
-# A wide line and a thin neighbour at the given space, over a parallel run of the given length.
-
-def wide(folder, name, spec, width, run, space):
-    return _write(Path(folder) / f"{name}.gds", [
-        (spec, (0, 0, run, width)),
-        (spec, (0, width + space, run, width + space + 0.3)),
-    ])
+def _ring(outer, width=0.5):
+    x0, y0, x1, y1 = outer
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    return [(ACTIV, s) for s in sides] + [(PSD, s) for s in sides]
 
 
-# PAIR CENTROIDS
-# Four unit gates of 8 um x 1 um over one active in a well, two for each device: each device's
-# strips are joined by a poly bar of its own (device 1 above, device 2 below).
+# CHOPPER GROUPS
+# Two switch gates of 0.4 um length, 2 um apart, with or without a closed P+ ring around them, and
+# a ring with one side missing.
 
-def centroid(folder, pattern):
-    boxes = [(NWELL, (-2, -4, 4 * len(pattern) + 2, 14)), (ACTIV, (-0.5, 1, 4 * len(pattern), 9))]
-    ones = [k for k, letter in enumerate(pattern) if letter == "A"]
-    twos = [k for k, letter in enumerate(pattern) if letter == "B"]
-    for k in ones:
-        boxes.append((GATPOLY, (4 * k + 1, 0.5, 4 * k + 2, 11)))
-    for k in twos:
-        boxes.append((GATPOLY, (4 * k + 1, -1, 4 * k + 2, 9.5)))
-    boxes.append((GATPOLY, (4 * min(ones) + 1, 10.5, 4 * max(ones) + 2, 11.5)))
-    boxes.append((GATPOLY, (4 * min(twos) + 1, -1.5, 4 * max(twos) + 2, -0.5)))
-    return _write(Path(folder) / f"centroid_{pattern}.gds", boxes)
+def switches(folder, name, ring):
+    boxes = [(ACTIV, (0, 0, 1.2, 4)), (GATPOLY, (0.4, -0.2, 0.8, 4.2)),
+             (ACTIV, (3.2, 0, 4.4, 4)), (GATPOLY, (3.6, -0.2, 4.0, 4.2))]
+    if ring == "closed":
+        boxes += _ring((-3, -3, 7.4, 7))
+    elif ring == "open":
+        boxes += _ring((-3, -3, 7.4, 7))[:3] + [(PSD, (6.9, -3, 7.4, 7))]
+    return _write(Path(folder) / f"{name}.gds", boxes)
 
 
 def all_cases(folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     return {
-        "latchup_clean": latchup(folder, 15),
-        "latchup_violation": latchup(folder, 25),
-        "m1_clean": wide(folder, "m1_clean", METAL1, 0.5, 5, 0.25),
-        "m1_violation": wide(folder, "m1_violation", METAL1, 0.5, 5, 0.20),
-        "m1_short_run": wide(folder, "m1_short_run", METAL1, 0.5, 0.8, 0.20),
-        "m3_clean": wide(folder, "m3_clean", METAL3, 0.5, 5, 0.30),
-        "m3_violation": wide(folder, "m3_violation", METAL3, 0.5, 5, 0.22),
-        "m2_huge_clean": wide(folder, "m2_huge_clean", METAL2, 12, 12, 0.7),
-        "m2_huge_violation": wide(folder, "m2_huge_violation", METAL2, 12, 12, 0.5),
-        "tm2_clean": wide(folder, "tm2_clean", TOPMETAL2, 6, 60, 5.5),
-        "tm2_violation": wide(folder, "tm2_violation", TOPMETAL2, 6, 60, 4),
-        "centroid_common": centroid(folder, "ABBA"),
-        "centroid_clustered": centroid(folder, "AABB"),
+        "common": array(folder, "common", ["DABBAD", "DBAABD"]),
+        "clustered": array(folder, "clustered", ["DAABBD", "DBBAAD"]),
+        "no_end_dummy": array(folder, "no_end_dummy", ["ABBAD", "DBAABD"]),
+        "no_ring": array(folder, "no_ring", ["DABBAD"], ring=False),
+        "switches_ringed": switches(folder, "switches_ringed", "closed"),
+        "switches_open_ring": switches(folder, "switches_open_ring", "open"),
+        "switches_bare": switches(folder, "switches_bare", None),
     }
 
 
