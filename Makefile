@@ -4,6 +4,7 @@ export TMPDIR := /tmp
 
 SEQ := build/seq/tafbridge_seq.spice
 GDS := build/gds/tafbridge_fs.gds
+DIV_GDS := build/gds/tafbridge_div.gds
 # KLayout finds the kit's PCells through KLAYOUT_PATH.
 # The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
 # so two layout builds at once (signoff runs faults side by side) each get a folder of their own.
@@ -40,8 +41,8 @@ $(ROUTED): $(SEQ) $(wildcard flow/*)
 	yosys -q -c flow/routed_spice.tcl -- $(ROUTED_FINAL) build/seq/tafbridge_seq_cells.v $@
 
 # WAKE-UP AT THE TYPICAL CORNER
-# Every row simulates the first stage as extracted from its GDS, so the wake-up needs the layout.
-wake: $(SEQ) $(GDS) deps
+# Every row simulates the first stage and the divider as extracted from their GDS, so the wake-up needs both.
+wake: $(SEQ) $(GDS) $(DIV_GDS) deps
 	signoff sim signoff/tafbridge.toml wake --corner tt
 	$(PYTHON) -m meas wake $(WAKE_FILES) --period 5e-6 --limit-us 60 --gain 100 --tol 0.01
 
@@ -50,24 +51,25 @@ plot: wake
 	@echo "wrote build/wake_tt.png"
 
 # DRAWN FIRST STAGE
-layout: $(GDS)
+layout: $(GDS) $(DIV_GDS)
 $(GDS): layout/tafbridge_fs.py layout/parts.py budget/partition.json
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/tafbridge_fs.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # DRAWN DIVIDER
-DIV_GDS := build/gds/tafbridge_div.gds
 layout-div: $(DIV_GDS)
 $(DIV_GDS): layout/tafbridge_div.py layout/parts.py cells/tafbridge_div.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/tafbridge_div.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-layout-png: $(GDS)
+layout-png: $(GDS) $(DIV_GDS)
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000 \
 	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
 	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins.png -rd width=1200 -rd height=420 -rd box=53,300,96,315 \
 	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
-	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins_left.png -rd width=360 -rd height=420 -rd box=-84,300,-72,315; \
+	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins_left.png -rd width=360 -rd height=420 -rd box=-84,300,-72,315 \
+	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  -rd gds=$(DIV_GDS) -rd png=doc/tafbridge_div.png -rd width=1000 -rd height=440; \
 	  status=$$?; rm -rf $$tmp; exit $$status
 
 # TESTS AND SIGN-OFF
@@ -75,9 +77,10 @@ layout-png: $(GDS)
 # at a time and 22 with four (ff_cold, 6 to 8 seeds, signoff sim): eight take 0.79 times the wall
 # time for 1.28 times the CPU time, and CPU time is what CI is budgeted on.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
-test: $(SEQ) $(GDS) $(ROUTED) deps
+test: $(SEQ) $(GDS) $(DIV_GDS) $(ROUTED) deps
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(JOBS) signoff/tafbridge_fs.toml
+	signoff run -j $(JOBS) signoff/tafbridge_div.toml
 	signoff run -j $(JOBS) signoff/tafbridge.toml
 
 clean:
@@ -282,7 +285,7 @@ OFFSET_RUN := build/signoff/offset100
 OFFSET_CMD := signoff sim signoff/tafbridge.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 4 --out $(OFFSET_RUN)
 
 .PHONY: offset100
-offset100: $(SEQ) $(GDS) deps
+offset100: $(SEQ) $(GDS) $(DIV_GDS) deps
 	@mkdir -p build
 	/usr/bin/time -f "%U %S" -o build/offset100.time $(OFFSET_CMD)
 	@commit=$$(git rev-parse --short HEAD); \
@@ -301,7 +304,7 @@ CHOP_CMD := signoff sim signoff/tafbridge.toml chop --corner $(shell echo $(CHOP
 	--samples $(CHOP_SAMPLES) -j $(N) --out $(CHOP_RUN)
 
 .PHONY: chop100
-chop100: $(SEQ) $(GDS) deps
+chop100: $(SEQ) $(GDS) $(DIV_GDS) deps
 	@mkdir -p build
 	rm -f build/chop100.time
 	-/usr/bin/time -f "%U %S" -o build/chop100.time $(CHOP_CMD)

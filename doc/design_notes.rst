@@ -849,3 +849,66 @@ A seed is not the same part in two netlists.
 - Fix: a sigma is quoted only from a recorded run of 100 seeds or more (``make offset100``,
   doc/offset100.rst, which names its commit), and views are compared only by such runs, never seed by
   seed. The README now says so; these notes held no such statement.
+
+First stage redrawn (R23, R26 to R29, R38, R46)
+-----------------------------------------------
+
+The first stage is drawn by layout/tafbridge_fs.py from the parts in layout/parts.py (PCell
+devices with terminals from their own pin shapes, tie strips, closed rings, unit rows with end
+dummies, shields, the boundary and the nofill marking), which the divider's script uses too. Its
+nets, groups, ports and arrays are the script's own data.
+
+- Symmetry: one half is drawn and then placed again turned by 180 degrees, with every net of side 1
+  (inp, tapn, ga1, gb1, fx1, y1, z1, t1, o1) taking its partner's place. A mirror axis was weighed
+  first and not used: a chopper quad's cross-coupled switches (inp to ga1 on phb, inp to ga2 on ph)
+  have no mirror image within the circuit, while the turned half maps each switch onto its partner
+  with the same phase. Every mirror pair of nets then sees exactly the same wiring, and the
+  partition's second pattern row is the first one turned. Result (signoff run of
+  tafbridge_fs.toml on f202598, extracted): the largest mirror-pair difference is 0.0000 fF, and
+  the chop bench with mismatch off gives -9.1e-9 uV at tt and -1.2e-8 uV at ff_cold (signoff sim,
+  extracted first stage), against +2.68 uV as first drawn.
+- Gates left floating in Magic's extraction: the first LVS of the redraw found 132 nets against 30
+  and every gate unconnected, while KLayout's own connectivity joined them. Cause: the kit's Magic
+  technology reads Activ:nofill (1/23) and GatPoly:nofill (5/23) as obstruction types in the plane
+  of diffusion and poly, and painting them erases the diffusion and poly under them. Fix: on those
+  two layers the marking leaves out the drawn diffusion, poly and contacts, where no fill could go
+  anyway. The metal markings are kept whole (Magic paints metal over its obstructions).
+- GFil.i: one GatPoly:nofill shape over the whole 629 um block exceeded the rule's 400 um. Fix: the
+  marking is drawn as three pieces 0.1 um apart, split in the channels below the PMOS rows.
+- V1.b: the doubled Via1 landings sat 0.21 um apart. Fix: 0.42 um pitch. NW.e1: the n-well rings'
+  N+ in thick oxide needs 0.62 um of well, which the well's top margin (0.35 um, above the gate
+  pads) did not give. Fix: 0.7 um on every side of a ringed well.
+- Parallel layout builds failed at random with a missing /tmp/via_stack_code_pre.py: the kit's
+  PCell library writes that file into the temporary folder, imports it and deletes it on every load.
+  Fix: each KLayout run of the Makefile gets its own TMPDIR.
+- The planted fault pair_unit_crossed first wired one unit of pair A to the other device, gate and
+  drain, and LVS passed: the turned half moves a unit the other way, so each device still had eight
+  units. It now crosses the gate alone, which adds a device in each half that the schematic lacks;
+  the unit moved whole is caught by the pattern row instead.
+- Rings and quiet ground: each pair well and each chopper group has a closed P+ ring, and each PMOS
+  chopper group an n-well ring inside its well. The rings and the shields between routing groups
+  go to their own ground (vss_ring in the script), which meets vss in one bar at the vss pin, so a
+  second ground tapping the substrate is never shorted to VSS in the extraction.
+- Tails: four units of 11.25 um x 4.5 um a side (xta_1 to xta_4, xtb_1 to xtb_4), drawn ABBA with
+  dummies, as separate instances, because the kit's mismatch has no spatial term and only separate
+  instances change the simulated spread.
+- Removed (R46): the rows latchup_tie_distance and wide_line_space, their code and their tests.
+  LU.b, M1.e, M2.e and TM2.b are run by signoff's own DRC on the cell.
+
+Fill (R27)
+----------
+
+The kit's filler fills only inside a seal ring, so it draws nothing in a block. We weighed fill
+drawn by the block's script, mirrored about the pairs' axes and extracted in place, against the
+kit's nofill marking with the chip's fill kept out.
+
+- Chosen: nofill over the whole first stage, on Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+  TopMetal2. The pairs, the choppers and their routing take up almost all of the block, and every
+  fill tile would extract as a floating net beside the clock and pair wiring, in the netlist of
+  every row that simulates the stage. Because no fill is drawn, the simulation cost of fill nets was
+  not measured.
+- The block's own densities (make layout on f202598): Activ 15.3%, GatPoly 11.8%, Metal1 2.3%,
+  Metal2 2.8%, Metal3 6.2%, Metal4 13.6%, none above Metal4. They are under the kit's chip-level
+  minimums, so the chip's fill around the block must make them up; the README's notes for chip
+  integration say so. signoff's density check is not asked for (no density = true), because the
+  block is not filled.

@@ -303,9 +303,12 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        beside another group, so mirror pairs of nets see unequal clock and wiring capacitance.
      - serious
      - Chopper quads mirrored, an off dummy switch at each end of a chopper group, VSS shield lines
-       between routing groups.
-     - Not run yet: rows on the residual offset with mismatch off and on the mirror-pair
-       capacitance difference come with the redrawn first stage.
+       between routing groups. Built as one half and its image turned by 180 degrees with every
+       net of side 1 exchanged for its partner (design notes: first stage redrawn).
+     - Rows residual_symmetric (tafbridge.toml, chop bench with mismatch off, every corner, at most
+       0.5 uV) and mirror_coupling (tafbridge_fs.toml, at most 0.1 fF). Run: signoff run of
+       tafbridge_fs.toml on f202598, 0.0000 fF; signoff sim of the chop bench, -9.1e-9 uV at tt and
+       -1.2e-8 uV at ff_cold.
    * - R24
      - The worst residual (24.9 uV, ss_hot, seed 10) is about 18 uV from the NMOS cascodes, which
        the output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
@@ -330,25 +333,30 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - LVS merges the pair units, so a missing end dummy or a clustered pattern passes every check.
      - serious
      - The drawn pattern compared with budget/partition.json row by row, a dummy at every row end.
-     - Not run yet: the pattern row with two planted layout faults.
+     - Row pair_pattern (tafbridge_fs.toml, at most 0) with the planted faults pair_end_dummy and
+       pair_clustered; tests/test_layout_measure.py. Run: signoff run of tafbridge_fs.toml on
+       f202598, 0 errors, both faults caught (2 and 16 errors).
    * - R27
      - Fill is not under control: the densities are far under the kit's rules and nothing is
        marked nofill, so a chip's fill would land among the clock and pair wiring.
      - serious
      - Mirrored fill drawn by the block's script, or nofill over the pairs, choppers and routing.
-     - Not run yet: signoff's density check on a filled cell, or the nofill areas in the README.
+       Nofill chosen over the whole block (design notes: fill).
+     - The nofill areas and the block's densities in the README's notes for chip integration;
+       signoff's DRC of the marking (GFil.i). Run: DRC of f202598 clean.
    * - R28
      - No guard rings: the substrate ties sit 150 um from the pair wells and the input switches
        share an unringed row with the sinks.
      - serious
      - P+ rings to a quiet VSS around each pair well and each chopper group.
-     - Not run yet: an enclosure count by layout/measure.py, DRC and LVS.
+     - Row rings (tafbridge_fs.toml, at most 0), DRC and LVS. Run: signoff run of
+       tafbridge_fs.toml on f202598, 12 wells and groups, none unringed; DRC and LVS clean.
    * - R29
      - The layout script does not carry to the other blocks.
      - minor
      - Terminals from the PCells' pin shapes, shared primitives, net groups and ports as each
-       block's data.
-     - Not run yet: the next drawn block.
+       block's data (layout/parts.py).
+     - The divider drawn with the same parts, signoff/tafbridge_div.toml.
    * - R30
      - ``make`` on a fresh clone stopped after 5 s with no GDS, because the wake target did not
        depend on it, and CI ran only ``make test``.
@@ -444,7 +452,9 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        since the lower raw offset 30 mV from the 302 uV of the 100-seed record), the tt column, the
        plot's title. The layout points come with the redrawn first stage, and the Monte Carlo
        record's commit with its next run.
-     - seq_tb's illegal-count case; the README. The layout points are not run yet.
+     - seq_tb's illegal-count case; the README. Layout: prBoundary, labels of 1.5 um on Metal4 pins
+       2 um or more apart on the top edge (doc/tafbridge_fs_pins.png), doubled vias, tails as four
+       units a side drawn ABBA; DRC and LVS of f202598 clean.
    * - R39
      - With CLK stopped after READY, READY stays high while the output moves by -26 to +52 mV.
      - minor
@@ -510,6 +520,6 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - The project rows latchup_tie_distance and wide_line_space measure rules that signoff's own
        DRC already runs on the cell.
      - minor
-     - Both rows, their code and their tests to be removed, so that signoff's DRC alone judges those
+     - Both rows, their code and their tests removed, so that signoff's DRC alone judges those
        rules.
-     - Not run yet: the rows come out with the redrawn first stage.
+     - signoff's DRC on the drawn cell. Run: clean on f202598.

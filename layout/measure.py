@@ -12,6 +12,8 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+POLYRES = (128, 0)
+LABELS = (50, 25)  # port labels, on Metal4
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 VIAS = [("Metal1", (19, 0), "Metal2"), ("Metal2", (29, 0), "Metal3"), ("Metal3", (49, 0), "Metal4"),
@@ -235,6 +237,100 @@ def unringed(drawn, unit):
     return missing, items
 
 
+# RESISTOR ARRAYS
+
+def resistor_letters(layout, top, ends):
+    """Each rppd unit's letter by what it joins: the chain between the ports of ends[letter], or D.
+
+    Units joined through nets without a port form one chain; a dummy has both heads on one net.
+    Returns rows of letters from the top, each row left to right.
+    """
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+    cont, metal1 = _layer(l2n, layout, CONT, "cont"), _layer(l2n, layout, METALS["Metal1"], "Metal1")
+    metals = {"Metal1": metal1}
+    for name in ("Metal2", "Metal3", "Metal4"):
+        metals[name] = _layer(l2n, layout, METALS[name], name)
+    for layer in [cont] + list(metals.values()):
+        l2n.connect(layer)
+    l2n.connect(cont, metal1)
+    for lower, spec, upper in VIAS[:3]:
+        via = _layer(l2n, layout, spec, f"via_{lower}")
+        l2n.connect(via)
+        l2n.connect(via, metals[lower])
+        l2n.connect(via, metals[upper])
+    index = layout.find_layer(*LABELS)
+    if index is None:
+        raise MeasureError("no port labels on Metal4")
+    labels = l2n.make_text_layer(index, "labels")
+    l2n.connect(metals["Metal4"], labels)
+    l2n.extract_netlist()
+
+    bodies = [p.bbox() for p in region(layout, top, POLYRES).each()]
+    if not bodies:
+        raise MeasureError("no rppd body in the GDS")
+    heads = []
+    for body in bodies:
+        x = um(layout, body.center().x)
+        nets = []
+        for y in (um(layout, body.bottom) - 0.28, um(layout, body.top) + 0.28):
+            net = l2n.probe_net(metal1, pya.DPoint(x, y))
+            if net is None:
+                raise MeasureError(f"a head of the rppd at {x:.2f}, {y:.2f} um has no metal")
+            nets.append(net)
+        heads.append(nets)
+
+    names = {}
+    for nets in heads:
+        for net in nets:
+            names[net.cluster_id] = net.name or ""
+    ports = {name: cid for cid, name in names.items() if name}
+    letters = [None] * len(bodies)
+    joined = {}
+    for k, (low, high) in enumerate(heads):
+        if low.cluster_id == high.cluster_id:
+            letters[k] = "D"
+        else:
+            for net in (low, high):
+                joined.setdefault(net.cluster_id, []).append(k)
+
+    # chains: units joined through nets without a port, and the ports they reach
+    seen = set()
+    for start in range(len(bodies)):
+        if letters[start] is not None or start in seen:
+            continue
+        chain, reached, stack = [], set(), [start]
+        while stack:
+            k = stack.pop()
+            if k in seen:
+                continue
+            seen.add(k)
+            chain.append(k)
+            for net in heads[k]:
+                if names[net.cluster_id]:
+                    reached.add(names[net.cluster_id])
+                else:
+                    stack += joined[net.cluster_id]
+        letter = next((key for key, pair in ends.items() if set(pair) == reached), "?")
+        for k in chain:
+            letters[k] = letter
+
+    rows = {}
+    for body, letter in zip(bodies, letters):
+        rows.setdefault(round(um(layout, body.center().y), 1), []).append((body.center().x, letter))
+    return ["".join(letter for _, letter in sorted(rows[y])) for y in sorted(rows, reverse=True)], ports
+
+
+def resistor_errors(rows, pattern):
+    """Wrong positions of a resistor array against its pattern, whose rows end in dummies."""
+    errors = 0
+    for drawn, expected in zip(rows, pattern):
+        if expected[:1] != "D" or expected[-1:] != "D":
+            raise MeasureError(f"pattern row {expected} does not end in dummies")
+        errors += row_errors(drawn, expected[1:-1])
+    errors += sum(len(e) for e in pattern[len(rows):]) + sum(len(r) for r in rows[len(pattern):])
+    return errors
+
+
 # MIRROR PAIRS OF NETS
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
@@ -366,6 +462,30 @@ def first_stage(path, partition, netlist):
     return 0
 
 
+def netlist_resistors(path):
+    try:
+        with open(path) as f:
+            return sum(1 for line in f if line[:1] in "Xx" and " rppd " in f" {line} ")
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+
+
+def divider(path, netlist):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
+    import tafbridge_div
+    layout, top = load(path)
+    bodies, extracted = region(layout, top, POLYRES).count(), netlist_resistors(netlist)
+    print(f"# {bodies} rppd bodies drawn, {extracted} rppd in {netlist}")
+    if bodies != extracted or bodies == 0:
+        raise MeasureError(f"the GDS holds {bodies} rppd bodies and the netlist {extracted} rppd")
+    rows, ports = resistor_letters(layout, top, tafbridge_div.ENDS)
+    for drawn, expected in zip(rows, tafbridge_div.PATTERN):
+        print(f"# drawn {drawn}" + ("" if drawn == expected else f", pattern {expected}"))
+    print(f"# {len(rows)} rows drawn, {len(tafbridge_div.PATTERN)} in the pattern; ports {', '.join(sorted(ports))}")
+    print(f"pattern_errors = {resistor_errors(rows, tafbridge_div.PATTERN)}")
+    return 0
+
+
 def read_partition(path):
     try:
         with open(path) as f:
@@ -386,8 +506,11 @@ if __name__ == "__main__":
     parser.add_argument("gds")
     parser.add_argument("--partition", default="budget/partition.json", help="default %(default)s")
     parser.add_argument("--netlist", required=True, help="the extracted netlist of the same GDS")
+    parser.add_argument("--block", choices=["fs", "div"], default="fs", help="default %(default)s")
     args = parser.parse_args()
     try:
+        if args.block == "div":
+            sys.exit(divider(args.gds, args.netlist))
         sys.exit(first_stage(args.gds, read_partition(args.partition), args.netlist))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -9,6 +9,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
+POLYRES = (128, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -307,12 +308,20 @@ def shield(canvas, spec, x0, y0, x1, y1):
     canvas.box(spec, x0, y0, x1, y1)
 
 
+def front_end(layout, cell):
+    """What the Activ and GatPoly marking must leave out: diffusion, poly, contacts, rppd bodies."""
+    drawn = pya.Region()
+    for spec in (ACTIV, GATPOLY, CONT, POLYRES):
+        drawn += pya.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+    return drawn.merged()
+
+
 def boundary_and_nofill(canvas, box, pieces, drawn):
     """prBoundary over the block, and the kit's nofill marking on every fillable layer.
 
     The marking is drawn as pieces (GFil.i limits a GatPoly:nofill shape to 400 um a side). On Activ
-    and GatPoly it leaves out the drawn diffusion, poly and contacts: Magic reads 1/23 and 5/23 as
-    obstructions in the plane of those layers, which erase what they cover.
+    and GatPoly it leaves out drawn, the block's diffusion, poly, contacts and rppd bodies (PolyRes):
+    Magic reads 1/23 and 5/23 as obstructions in the plane of those layers, which erase what they cover.
     """
     canvas.box(BOUNDARY, *box)
     marked = pya.Region()

@@ -6,8 +6,8 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from parts import (ACTIV, CONT, GATPOLY, LINE, METAL2, METAL3, METAL4, METAL4_PIN, METAL4_TEXT, NWELL, TGO, VIA2, VIA3,
-                   Canvas, Mos, Tie, boundary_and_nofill, dummy, ring, ring_tap, shield, snap, unit_row)
+from parts import (GATPOLY, LINE, METAL2, METAL3, METAL4, METAL4_PIN, METAL4_TEXT, NWELL, TGO, VIA2, VIA3,
+                   Canvas, Mos, Tie, boundary_and_nofill, front_end, dummy, ring, ring_tap, shield, snap, unit_row)
 
 PARTITION = "budget/partition.json"
 CELL = "tafbridge_fs"
@@ -265,10 +265,7 @@ def build(out):
     pieces = [(bbox.left, -split + gap, bbox.right, split - gap),
               (bbox.left, split + gap, bbox.right, bbox.top),
               (bbox.left, bbox.bottom, bbox.right, -split - gap)]
-    drawn = pya.Region()
-    for spec in (ACTIV, GATPOLY, CONT):
-        drawn += pya.Region(top.begin_shapes_rec(layout.layer(*spec)))
-    boundary_and_nofill(pins, (bbox.left, bbox.bottom, bbox.right, bbox.top), pieces, drawn.merged())
+    boundary_and_nofill(pins, (bbox.left, bbox.bottom, bbox.right, bbox.top), pieces, front_end(layout, top))
     layout.write(out)
 
 

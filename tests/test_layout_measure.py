@@ -81,6 +81,19 @@ def test_pattern_without_units_fails(cases):
         measure.pattern_errors(drawn(cases["switches_bare"]), UNIT, PATTERN)
 
 
+def test_resistor_array_errors():
+    pattern = ["DPPPD", "DANBD"]
+    assert measure.resistor_errors(["DPPPD", "DANBD"], pattern) == 0
+    assert measure.resistor_errors(["DPPPD", "DNABD"], pattern) == 2
+    assert measure.resistor_errors(["PPPD", "DANBD"], pattern) == 1
+    assert measure.resistor_errors(["DPPPD"], pattern) == 5
+
+
+def test_resistor_pattern_without_end_dummies_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.resistor_errors(["PPP"], ["PPP"])
+
+
 # RINGS
 
 def test_switch_groups_cluster(cases):

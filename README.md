@@ -27,7 +27,7 @@ synthesizable SystemVerilog that Yosys maps onto the kit's standard cells.
                                +--> folded cascode [FS] -+--> [SS] --+--> OUTP
  tapp, tapn --> CH2 --> pair B +                         +--> [SS] --+--> OUTN
     ^                                                                |
-    +----------- [DIV] 99 : 2 : 99 units from OUTP to OUTN <---------+
+    +----------- [DIV] 99 : 2 : 99 unit resistors, OUTP to OUTN <----+
                    midpoint --> [CMFB] against VDDA/2 --> top sources of FS
  [HOLD] shorts OUTP to OUTN, and the first-stage outputs, until hold is released
 ```
@@ -36,7 +36,9 @@ The bridge drives pair A through CH1 and the divider taps drive pair B through C
 currents meet at the folding nodes, where CHN and CHP demodulate the signal and move the offset of the
 pairs, the sinks and the top sources up to the chopper frequency. In steady state gm_B times the tap
 voltage equals gm_A times the input, so the gain is gm_A / gm_B times 100. The tails of both pairs come
-from one mirror and are large (45 um x 4.5 um each), because chopping does not average their ratio.
+from one mirror and are large (four units of 11.25 um x 4.5 um each, drawn common-centroid), because
+chopping does not average their ratio. Each middle resistor of the divider is 4 x 4 units in
+series-parallel, which keeps its value and divides its share of the ratio's spread by four.
 Each pair device is eight units of 75 um x 2.5 um, and the sinks and cascodes are large too, because
 the raw offset sets the chopper ripple and the cascodes' mismatch sets the residual offset (design
 notes: ripple over the raw offset's distribution, residual offset from the NMOS cascodes).
@@ -102,6 +104,17 @@ Two rules follow from this, and the user of the IP must keep both:
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
   phase and the output carries 100 times the raw offset (about 30 mV at one sigma, from the raw offset
   sigma of 302 uV in the 100-seed record, doc/offset100.rst) while READY stays high.
+
+## Notes for chip integration
+
+The first stage (tafbridge_fs, 191.5 um x 629.3 um) is drawn without fill and carries the kit's
+nofill marking over its whole area on Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2
+(datatype 23 of each layer, in three pieces split below the PMOS rows). The chip's fill must be
+kept out of it, because fill shapes among the pairs, choppers and their wiring would couple to one
+net of a pair and not the other. Its own densities are under the kit's minimums (Activ 15.3%,
+GatPoly 11.8%, Metal1 2.3%, Metal2 2.8%, Metal3 6.2%, Metal4 13.6%), so the fill around the block
+must make them up. On Activ and GatPoly the marking leaves out the block's own diffusion and poly,
+which Magic would otherwise erase on reading the GDS. Every pin is on Metal4 on the block's top edge.
 
 ## Results
 
@@ -233,9 +246,9 @@ with the first stage extracted (`make` writes the same plot into build/).
 
 ```
 make              # builds the sequencer, runs the wake-up at the typical corner, plots it into build/
-make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml and signoff/tafbridge.toml, at most JOBS (4) simulations at a time
-make layout       # draws the first stage into build/gds/tafbridge_fs.gds
-make layout-png   # writes doc/tafbridge_fs.png from that GDS
+make test         # unit tests, then signoff run on signoff/tafbridge_fs.toml, tafbridge_div.toml and tafbridge.toml, at most JOBS (4) simulations at a time
+make layout       # draws the first stage and the divider into build/gds/
+make layout-png   # writes doc/tafbridge_fs.png, its pin views and doc/tafbridge_div.png from those GDS
 make margins      # stack margins of the first stage on the schematic at the five corners, balanced and at full swing, into doc/
 make offset100    # the offset bench on 100 seeds at tt, into doc/ and the ripple row's sigma (benches/offset_sigma.sp)
 make chop100      # the chop bench on 100 seeds at ff_cold and ss_hot, residual and ripple statistics into doc/
@@ -269,7 +282,7 @@ machine.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the parents tafbridge_core and tafbridge |
-| layout/ | the first stage's layout script, our own measurements on its GDS, and its picture |
+| layout/ | the shared layout parts, the first stage's and the divider's scripts, and our own measurements on their GDS |
 | rtl/, synth/ | the sequencer, the real-number model and the sequencer's Yosys script |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, one a bench, the includes they share, the model bench and the sequencer's testbenches |
@@ -277,6 +290,6 @@ machine.
 | meas/ | period averaging, ripple and settling figures from the benches' records |
 | budget/ | the error-budget tool, whose choice of partitioning the netlist and the layout follow, and its Monte Carlo check |
 | crossings/ | the configuration and table generator of `make crossings` |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, the cases they read, and the planted faults |
 | doc/ | the datasheet, the design review table, the design notes and the generated results of the make targets |
