@@ -11,8 +11,8 @@ GROUP = 4  # each middle resistor is GROUP groups in series of GROUP units in pa
 # Drawn array, top row first. P and N are the outp and outn chains, A the middle resistor from tapp
 # to cm and B the one from cm to tapn, D a dummy. Middle resistors of one unit each gave 0.29% of
 # ratio sigma at tt; 4 x 4 units each bring it to 0.074% at the same resistance.
-# The P rows sit 3 and 2 rows above the centre and 1 below it, the N rows the other way round, so
-# both chains have the same centroid and the same second moment in y as the middle units.
+# The P rows sit 2 and 1 rows above the centre and 3 below it, the N rows 3 above and 1 and 2 below,
+# so both chains have their centroid on the middle units' row and the same second moment in y.
 PATTERN = [
     "D" + "N" * 33 + "D",
     "D" + "P" * 33 + "D",

@@ -912,3 +912,27 @@ kit's nofill marking with the chip's fill kept out.
   minimums, so the chip's fill around the block must make them up; the README's notes for chip
   integration say so. signoff's density check is not asked for (no density = true), because the
   block is not filled.
+
+Divider drawn and judged (R41)
+------------------------------
+
+The divider had no layout and was judged only on its schematic, so no check saw its drawn ratio.
+Its ratio also spread 0.291% sigma over 100 seeds at tt (schematic), 8 of 100 outside 0.5%, the
+largest term of the gain error: each middle resistor was a single unit, against 99 in each chain.
+
+- Fix, ratio: each middle resistor is 4 groups in series of 4 units in parallel, the same 520 Ohm
+  from 16 units. The ratio's sigma fell to 0.074% on the schematic and 0.0744% extracted (100 seeds
+  at tt, div_ratio bench, project row div_ratio_sigma at most 0.15%).
+- Fix, layout: layout/tafbridge_div.py draws 7 rows of 35 rppd positions from the pattern in
+  cells/tafbridge_div.py, which writes the netlist too. The chains' rows sit 2, 1 and -3 rows from
+  the centre (P) and 3, -1 and -2 (N), so both chains share the middle units' centroid, and every
+  row ends in a dummy with both heads on VSS, inside a P+ ring. The script stops if the centroids
+  differ.
+- Its own configuration, signoff/tafbridge_div.toml (kind analog), runs DRC, LVS, extraction, the
+  locked gain row on the drawn divider at tt, ss_hot and ff_cold, the ratio row and the pattern row,
+  which reads each unit's chain from the GDS by what its heads join between the port labels.
+- The main configuration simulates the divider as extracted (capacitance only); the 20 fF loads on
+  the nets between blocks stay until that wiring is drawn.
+- Met on the way: the first LVS found no rppd in the layout, because Magic's obstruction for
+  Activ:nofill also erased the resistor bodies, which the kit's rppd draws on PolyRes (128/0) alone.
+  Fix: the marking leaves out PolyRes as well (layout/parts.py).

@@ -474,8 +474,9 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - serious
      - The drawn divider gets its own configuration with the locked gain row, and a row on its
        ratio's spread.
-     - Not run yet: the divider's DRC, LVS and locked row. Its locked limits are copied into
-       signoff/.
+     - signoff/tafbridge_div.toml: DRC, LVS, the locked dc_gain_div_drawn row, div_ratio_sigma and
+       div_pattern. Run: signoff run on 5b34239, SIGNOFF PASS, gain 100.17 (tt), 100.26 (ss_hot),
+       100.14 (ff_cold), ratio sigma 0.0744%, no pattern error.
    * - R42
      - CI as first planned would pass 150 CPU-minutes, and a settling time read from the 1% band
        jumps by whole periods, so a 5% row on it is noise.
