@@ -338,13 +338,8 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 def capacitances(path):
     """Wiring capacitance between each two nets of an extracted netlist, in fF."""
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
     caps = {}
-    for line in lines:
+    for line in read_netlist(path):
         if not line[:1] in ("C", "c"):
             continue
         fields = line.split()
@@ -396,13 +391,8 @@ def unit_gates(layout, top, unit):
 
 def netlist_units(path, unit):
     """Devices of the unit size in a SPICE netlist (w and l in um with a u suffix)."""
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
     count = 0
-    for line in text.splitlines():
+    for line in read_netlist(path):
         fields = dict(f.split("=", 1) for f in line.split() if "=" in f)
         if "w" in fields and "l" in fields:
             try:
@@ -412,6 +402,14 @@ def netlist_units(path, unit):
             if abs(w - unit[0]) < 0.01 and abs(l - unit[1]) < 0.01:
                 count += 1
     return count
+
+
+def read_netlist(path):
+    try:
+        with open(path) as f:
+            return f.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
 
 
 def _layer(l2n, layout, spec, name):
@@ -463,11 +461,7 @@ def first_stage(path, partition, netlist):
 
 
 def netlist_resistors(path):
-    try:
-        with open(path) as f:
-            return sum(1 for line in f if line[:1] in "Xx" and " rppd " in f" {line} ")
-    except OSError as error:
-        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+    return sum(1 for line in read_netlist(path) if line[:1] in "Xx" and " rppd " in f" {line} ")
 
 
 def divider(path, netlist):
