@@ -62,14 +62,17 @@ $(DIV_GDS): layout/tafbridge_div.py layout/parts.py cells/tafbridge_div.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/tafbridge_div.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-layout-png: $(GDS) $(DIV_GDS)
-	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/tafbridge_fs.png -rd width=420 -rd height=1000 \
+layout-png: $(GDS) $(DIV_GDS) deps
+	@mkdir -p build/png
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=build/png/fs.png -rd width=420 -rd height=1000 \
 	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
-	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins.png -rd width=1200 -rd height=420 -rd box=53,300,96,315 \
+	  -rd gds=$(GDS) -rd png=build/png/fs_pins_right.png -rd width=1200 -rd height=420 -rd box=53,300,96,315 \
 	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
-	  -rd gds=$(GDS) -rd png=doc/tafbridge_fs_pins_left.png -rd width=360 -rd height=420 -rd box=-84,300,-72,315 \
+	  -rd gds=$(GDS) -rd png=build/png/fs_pins_left.png -rd width=1200 -rd height=420 -rd box=-94,300,-51,315 \
 	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
-	  -rd gds=$(DIV_GDS) -rd png=doc/tafbridge_div.png -rd width=1000 -rd height=440; \
+	  -rd gds=$(DIV_GDS) -rd png=doc/tafbridge_div.png -rd width=1000 -rd height=440 \
+	  && $(PYTHON) tools/layout_figure.py build/png/fs.png build/png/fs_pins_right.png build/png/fs_pins_left.png \
+	  -o doc/tafbridge_fs.png; \
 	  status=$$?; rm -rf $$tmp; exit $$status
 
 # TESTS AND SIGN-OFF

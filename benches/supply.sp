@@ -33,9 +33,9 @@ xdut inp inn outp outn en clk ready vdda vddd 0 tafbridge
 * every node. rshunt gives 1 pA/V, far below the junction leakage it stands for.
 * cshunt puts 1 fF on every node, far below the device capacitance there, and abstol and chgtol
 * are loosened, as in the wake bench, where the timestep otherwise collapsed on CLK edges.
-* trtol=50 lets the step grow sooner after each clock edge: 0.57 times the time points, currents
-* within 0.1 uA enabled and 0.001 uA disabled of the default's at the five corners (design notes).
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 klu rshunt=1e12 cshunt=1e-15 trtol=50
+* trtol stays at its default: with trtol=50 the step collapsed at the sequencer's release edge at
+* ff_cold (design notes).
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 klu rshunt=1e12 cshunt=1e-15
 .control
 save vdd#branch vdi#branch ready
 tran 100n 65u

@@ -894,6 +894,12 @@ nets, groups, ports and arrays are the script's own data.
   instances change the simulated spread.
 - Removed (R46): the rows latchup_tie_distance and wide_line_space, their code and their tests.
   LU.b, M1.e, M2.e and TM2.b are run by signoff's own DRC on the cell.
+- Records rerun, because the redraw gives every seed new draws (R44): make offset100 on 5b34239
+  gives 298.8 uV +- 21.2 uV (302.0 before), and make chop100 on 3b0398d puts no seed over the
+  ripple or residual limit at ff_cold or ss_hot, the worst ripple 67.7 mV (ff_cold, seed 86) and
+  the worst residual 5.26 uV (ss_hot, seed 86), both with the drawn divider. Before the divider was
+  drawn, the locked ripple row at ff_cold on its 20 seeds gave at most 43.0 mV on the redrawn stage
+  (signoff sim on f202598).
 
 Fill (R27)
 ----------
@@ -936,3 +942,15 @@ largest term of the gain error: each middle resistor was a single unit, against 
 - Met on the way: the first LVS found no rppd in the layout, because Magic's obstruction for
   Activ:nofill also erased the resistor bodies, which the kit's rppd draws on PolyRes (128/0) alone.
   Fix: the marking leaves out PolyRes as well (layout/parts.py).
+
+Supply bench stall at ff_cold after the redraw
+----------------------------------------------
+
+The first clean-clone run with the redrawn first stage and the drawn divider (99ceb79) stopped the
+supply bench at ff_cold with 'timestep too small' on node en at 10.0 us, the CLK edge that releases
+the sequencer, so idd_off had no value there. Every other row of the run was met. The bench had
+taken trtol=50 for its CPU time (CI time on a slower machine), as the wake circuit had once done
+before it stalled at its EN edge in the same way.
+
+- Fix: the supply bench goes back to the default trtol. signoff sim of the bench at ff_cold on the
+  same netlists then gives idd_off 0.0248 uA and 206.3 uA enabled, in 85 CPU-seconds.

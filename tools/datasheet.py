@@ -255,6 +255,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off run.")
     p.add_argument("--run", type=Path, default=ROOT / "build/signoff/tafbridge")
     p.add_argument("--drawn", type=Path, default=ROOT / "build/signoff/tafbridge_fs")
+    p.add_argument("--divider", type=Path, default=ROOT / "build/signoff/tafbridge_div")
     p.add_argument("--name", required=True, help="the run, as the datasheet names it")
     p.add_argument("--template", type=Path, default=ROOT / "doc/datasheet_template.md")
     p.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.md")
@@ -274,8 +275,16 @@ def main(argv=None):
         view = "drawn GDS" if spec["figure"].startswith("drawn.") else "first stage extracted, alone"
         s = summarize(name, spec, drawn_values, view)
         (drawn_summaries.append(s) if s else missing.append(name))
+    divider_rows = load_rows(ROOT / "signoff/tafbridge_div.limits.toml", ROOT / "signoff/tafbridge_div.toml")
+    divider_values = load_values(a.divider / "spec" / "values.csv")
+    divider_summaries = []
+    for name, spec in divider_rows.items():
+        view = {"drawn": "drawn GDS", "div_ratio": "divider extracted, alone"}.get(
+            spec["figure"].split(".")[0], "divider extracted, other blocks on schematics")
+        s = summarize(name, spec, divider_values, view)
+        (divider_summaries.append(s) if s else missing.append(name))
 
-    unmet = [s for s in summaries + drawn_summaries if s["status"] != "met"]
+    unmet = [s for s in summaries + drawn_summaries + divider_summaries if s["status"] != "met"]
     unmet_text = "\n".join(f"- `{s['name']}`: {s['status']}, worst {fmt(s['worst'])} {s['unit']} "
                            f"against {s['limit']}." for s in unmet) or "- none"
     missing_text = "\n".join(f"- `{name}`: no value in the run." for name in missing) or "- none"
@@ -290,6 +299,7 @@ def main(argv=None):
 
     text = a.template.read_text()
     for key, value in {"RUN": a.name, "ELECTRICAL": table(summaries), "DRAWN": table(drawn_summaries),
+                       "DIVIDER": table(divider_summaries),
                        "MODEL": model_table(a.run), "SEEDS": seed_table(a.run, rows["model_ripple"]["samples"]),
                        "UNMET": unmet_text, "MISSING": missing_text,
                        "PENDING": pending_text}.items():

@@ -61,7 +61,7 @@ Rules of use:
 - EN must be low while VDDD comes up. EN is the sequencer's only reset.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
   phase and the output carries 100 times the raw offset while READY stays high (about 30 mV at one
-  sigma of the raw offset, 302 uV over 100 seeds at tt in the project's record of `make offset100`).
+  sigma of the raw offset, 298.8 uV over 100 seeds at tt in the project's record of `make offset100`).
 - The output is read as its average over whole chopper periods (5 us), which removes the ripple.
 
 ## Operation and timing
@@ -102,10 +102,21 @@ analysis. Rows named as stretch gate nothing.
 
 ### Drawn first stage
 
-The first stage with its four choppers is drawn from the kit's device cells. DRC (the kit's KLayout
+The first stage with its four choppers is drawn from the kit's device cells as one half and its
+image turned by 180 degrees, each pair well and chopper group in a P+ ring. DRC (the kit's KLayout
 deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below judge the block alone.
+The block carries the kit's nofill marking over its whole area, and the chip's fill must be kept out
+of it.
 
 @DRAWN@
+
+### Drawn divider
+
+The 99:2:99 divider is 245 rppd units in seven interdigitated rows, each middle resistor 4 x 4 units,
+with dummies at every row end. Its own sign-off runs DRC, LVS and the rows below on the drawn and
+extracted divider.
+
+@DIVIDER@
 
 ## Real-number model
 
