@@ -47,7 +47,7 @@ wake: $(SEQ) $(GDS) $(DIV_GDS) deps
 	$(PYTHON) -m meas wake $(WAKE_FILES) --period 5e-6 --limit-us 60 --gain 100 --tol 0.01
 
 plot: wake
-	$(PYTHON) tools/plot_wake.py $(WAKE_FILES) -o build/wake_tt.png --title "tafbridge wake-up, extracted first stage, tt"
+	$(PYTHON) tools/plot_wake.py $(WAKE_FILES) -o build/wake_tt.png --title "tafbridge wake-up, first stage and divider extracted, tt"
 	@echo "wrote build/wake_tt.png"
 
 # DRAWN FIRST STAGE

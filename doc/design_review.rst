@@ -308,7 +308,8 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - Rows residual_symmetric (tafbridge.toml, chop bench with mismatch off, every corner, at most
        0.5 uV) and mirror_coupling (tafbridge_fs.toml, at most 0.1 fF). Run: signoff run of
        tafbridge_fs.toml on f202598, 0.0000 fF; signoff sim of the chop bench, -9.1e-9 uV at tt and
-       -1.2e-8 uV at ff_cold.
+       -1.2e-8 uV at ff_cold. Run in CI on the clean clone of ee79c1b: 0.0000 fF, and under 0.001
+       uV at every corner with the drawn divider.
    * - R24
      - The worst residual (24.9 uV, ss_hot, seed 10) is about 18 uV from the NMOS cascodes, which
        the output chopper swaps outside the chopping, so the 10 uV stretch row is out of reach.
@@ -335,7 +336,8 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - The drawn pattern compared with budget/partition.json row by row, a dummy at every row end.
      - Row pair_pattern (tafbridge_fs.toml, at most 0) with the planted faults pair_end_dummy and
        pair_clustered; tests/test_layout_measure.py. Run: signoff run of tafbridge_fs.toml on
-       f202598, 0 errors, both faults caught (2 and 16 errors).
+       f202598, 0 errors, both faults caught (2 and 16 errors). Run in CI on the clean clone of
+       ee79c1b.
    * - R27
      - Fill is not under control: the densities are far under the kit's rules and nothing is
        marked nofill, so a chip's fill would land among the clock and pair wiring.
@@ -343,20 +345,22 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - Mirrored fill drawn by the block's script, or nofill over the pairs, choppers and routing.
        Nofill chosen over the whole block (design notes: fill).
      - The nofill areas and the block's densities in the README's notes for chip integration;
-       signoff's DRC of the marking (GFil.i). Run: DRC of f202598 clean.
+       signoff's DRC of the marking (GFil.i). Run: DRC clean in CI on the clean clone of ee79c1b.
    * - R28
      - No guard rings: the substrate ties sit 150 um from the pair wells and the input switches
        share an unringed row with the sinks.
      - serious
      - P+ rings to a quiet VSS around each pair well and each chopper group.
      - Row rings (tafbridge_fs.toml, at most 0), DRC and LVS. Run: signoff run of
-       tafbridge_fs.toml on f202598, 12 wells and groups, none unringed; DRC and LVS clean.
+       tafbridge_fs.toml on f202598, 12 wells and groups, none unringed; DRC and LVS clean. Run in
+       CI on the clean clone of ee79c1b.
    * - R29
      - The layout script does not carry to the other blocks.
      - minor
      - Terminals from the PCells' pin shapes, shared primitives, net groups and ports as each
        block's data (layout/parts.py).
-     - The divider drawn with the same parts, signoff/tafbridge_div.toml.
+     - The divider drawn with the same parts and judged by signoff/tafbridge_div.toml. Run in CI on
+       the clean clone of ee79c1b: SIGNOFF PASS.
    * - R30
      - ``make`` on a fresh clone stopped after 5 s with no GDS, because the wake target did not
        depend on it, and CI ran only ``make test``.
@@ -453,8 +457,9 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        plot's title. The layout points come with the redrawn first stage, and the Monte Carlo
        record's commit with its next run.
      - seq_tb's illegal-count case; the README. Layout: prBoundary, labels of 1.5 um on Metal4 pins
-       2 um or more apart on the top edge (doc/tafbridge_fs_pins.png), doubled vias, tails as four
-       units a side drawn ABBA; DRC and LVS of f202598 clean.
+       2 um or more apart on the top edge (the pin views in doc/tafbridge_fs.png), doubled vias,
+       tails as four units a side drawn ABBA. Run in CI on the clean clone of ee79c1b: DRC and LVS
+       clean, gain_mismatch 99.44 to 100.61 (98.67 before the tails were split).
    * - R39
      - With CLK stopped after READY, READY stays high while the output moves by -26 to +52 mV.
      - minor
@@ -476,7 +481,8 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
        ratio's spread.
      - signoff/tafbridge_div.toml: DRC, LVS, the locked dc_gain_div_drawn row, div_ratio_sigma and
        div_pattern. Run: signoff run on 5b34239, SIGNOFF PASS, gain 100.17 (tt), 100.26 (ss_hot),
-       100.14 (ff_cold), ratio sigma 0.0744%, no pattern error.
+       100.14 (ff_cold), ratio sigma 0.0744%, no pattern error; the same in CI on the clean clone
+       of ee79c1b.
    * - R42
      - CI as first planned would pass 150 CPU-minutes, and a settling time read from the 1% band
        jumps by whole periods, so a 5% row on it is noise.
@@ -509,7 +515,9 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - The circuit change landed first and alone; the redraw of the first stage is the next work.
        The layout followed the new sizes with the present script.
      - Run: the locked ripple row at ff_cold after the change, in CI on clean clones of 31f4888,
-       8cc3662 and 0fab642 (53.6 mV at worst, seed 17).
+       8cc3662 and 0fab642 (53.6 mV at worst, seed 17). After the single redraw (symmetry,
+       rings, pattern check and nofill together): 43.0 mV at worst (signoff sim on f202598, and
+       with the drawn divider in CI on the clean clone of ee79c1b, seed 2).
    * - R45
      - The clock monitor as first planned could not drop READY with CLK stopped, had no 3.3 V clock,
        and would trip on every wake-up.
@@ -523,4 +531,4 @@ sign-off run added R46. Rows whose fix belongs to later work say "Not run yet".
      - minor
      - Both rows, their code and their tests removed, so that signoff's DRC alone judges those
        rules.
-     - signoff's DRC on the drawn cell. Run: clean on f202598.
+     - signoff's DRC on the drawn cell. Run: clean in CI on the clean clone of ee79c1b.

@@ -34,8 +34,8 @@ SEED_FIGURES = [("vos_uv", "Vos, chopped", "uV", ".1f"), ("vos_unchopped_uv", "u
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # VIEWS
-# Every analog row of the amplifier runs on the transistors with the first stage extracted from its
-# GDS (capacitance); the other blocks are schematics with estimated wire loads.
+# Every analog row of the amplifier runs on the transistors with the first stage and the divider
+# extracted from their GDS (capacitance); the other blocks are schematics with estimated wire loads.
 VIEWS = {
     "model": "model against transistors",
     "seq_tb": "RTL in Icarus",
@@ -43,9 +43,9 @@ VIEWS = {
     "runt": "routed sequencer on transistors",
     "drawn": "drawn GDS",
 }
-TRANSISTORS = "transistors, first stage extracted"
+TRANSISTORS = "transistors, first stage and divider extracted"
 # Rows of the model bench whose figure comes from its transistor wake-up alone
-TRANSISTOR_ROWS = {"model_ready_gain": "transistors with mismatch, first stage extracted"}
+TRANSISTOR_ROWS = {"model_ready_gain": "transistors with mismatch, first stage and divider extracted"}
 
 
 # ROWS AND VALUES

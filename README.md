@@ -103,7 +103,7 @@ Two rules follow from this, and the user of the IP must keep both:
   with EN high starts from an unknown state.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
   phase and the output carries 100 times the raw offset (about 30 mV at one sigma, from the raw offset
-  sigma of 302 uV in the 100-seed record, doc/offset100.rst) while READY stays high.
+  sigma of 298.8 uV in the 100-seed record, doc/offset100.rst) while READY stays high.
 
 ## Notes for chip integration
 
@@ -118,65 +118,63 @@ which Magic would otherwise erase on reading the GDS. Every pin is on Metal4 on 
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 0fab642 on 2026-12-26, which
-ran `make` and `make test` and ended SIGNOFF PASS on both configurations (37 min 42 s, 126.0
-CPU-minutes). Two earlier clean-clone runs of the same circuits, of 31f4888 and 8cc3662, also ended
-SIGNOFF PASS; they differ only where 0fab642 coarsened the time steps of the start-up, gain and
-supply benches (design notes, CI time on a slower machine), by at most 12 ns, 0.004 and 0.1 uA. A
-last clean-clone run, of f3fccb4 (these documents, the 100-seed records and the record writers'
-shared module on top of 0fab642), gave every figure equal in 36 min 53 s and 123.8 CPU-minutes. In signoff/tafbridge.toml every transistor row simulates the first stage as
-extracted from its GDS (capacitance only), with the other blocks on their schematics and 20 fF on
-each net between blocks; that view is named "extracted first stage" below. The corners are tt, and
-ss and ff at -40 C and 125 C with the supplies at their matching ends. Rows with samples use fixed
-mismatch seeds, and for them the tt column gives the worst seed at tt, named in brackets. The
-datasheet (doc/datasheet.md) carries every row with its minimum, typical and maximum, written from
-the same run by `make datasheet`.
+The figures come from one run of `.ci/run` on a clean clone of commit ee79c1b on 2026-12-26, which
+ran `make` and `make test` and ended SIGNOFF PASS on all three configurations (33 min 21 s, 112.7 CPU-minutes). The run
+before it, of 99ceb79, gave every figure equal but stopped the supply bench at ff_cold (design
+notes, supply bench stall at ff_cold after the redraw). In signoff/tafbridge.toml every transistor
+row simulates the first stage and the divider as extracted from their GDS (capacitance only), with
+the other blocks on their schematics and 20 fF on each net between blocks; that view is named
+"extracted first stage" below. The corners are tt, and ss and ff at -40 C and 125 C with the
+supplies at their matching ends. Rows with samples use fixed mismatch seeds, and for them the tt
+column gives the worst seed at tt, named in brackets. The datasheet (doc/datasheet.md) carries
+every row with its minimum, typical and maximum, written from the same run by `make datasheet`.
 
 | Row | Limit | tt | Worst over the corners run | Where | View |
 |---|---|---|---|---|---|
-| offset_raw_sigma | at most 800 uV | 318.2 uV (sigma of 30 seeds) | 329.0 uV | ss_hot, 30 seeds | extracted first stage |
-| residual_offset | -30 to 30 uV | 7.04 uV (seed 19 of 20) | 8.55 uV | ss_hot, seed 19 of 20 | extracted first stage |
-| ripple | at most 100 mV | 44.6 mV (seed 17 of 20) | 54.6 mV | ff_hot, seed 17 of 20 | extracted first stage |
-| wakeup | at most 60 us | 38.5 us | 42.4 us | ss_hot | extracted first stage |
+| offset_raw_sigma | at most 800 uV | 264.5 uV (sigma of 30 seeds) | 265.1 uV | ss_hot, 30 seeds | extracted first stage |
+| residual_offset | -30 to 30 uV | 4.03 uV (seed 7 of 20) | 4.62 uV | ss_hot, seed 7 of 20 | extracted first stage |
+| ripple | at most 100 mV | 35.7 mV (seed 2 of 20) | 43.0 mV | ff_cold, seed 2 of 20 | extracted first stage |
+| wakeup | at most 60 us | 38.3 us | 42.3 us | ss_hot | extracted first stage |
 | noise (estimate from .noise, choppers static) | at most 30 nV/rtHz | 22.8 nV/rtHz | 28.9 nV/rtHz | ss_hot | extracted first stage |
-| dc_gain | 98.5 to 101.5 | 100.21 | 100.31 | ss_hot | extracted first stage |
-| supply_current | at most 600 uA, at tt | 228.9 uA | (tt only) | tt | extracted first stage |
-| function_tt | 98.5 to 101.5 | 100.23 | (tt only) | tt | extracted first stage |
-| function | 98.5 to 101.5 | 100.23 | 100.32 | ss_hot | extracted first stage |
-| stability_dm | at least 60 deg | 88.7 deg | 88.5 deg | ff_cold | extracted first stage |
-| stability_cm | at least 45 deg | 56.9 deg | 52.2 deg | ff_hot | extracted first stage |
-| bias_startup | at most 10 us | 1.13 us | 1.35 us | ss_hot | extracted first stage |
-| model_agreement | at most 10% | 0.84% | 1.29% | ss_cold | model against the extracted first stage |
+| dc_gain | 98.5 to 101.5 | 100.15 | 100.23 | ss_hot | extracted first stage |
+| supply_current | at most 600 uA, at tt | 228.6 uA | (tt only) | tt | extracted first stage |
+| function_tt | 98.5 to 101.5 | 100.16 | (tt only) | tt | extracted first stage |
+| function | 98.5 to 101.5 | 100.16 | 100.22 | ss_hot | extracted first stage |
+| stability_dm | at least 60 deg | 88.8 deg | 88.6 deg | ff_cold | extracted first stage |
+| stability_cm | at least 45 deg | 58.1 deg | 53.5 deg | ff_hot | extracted first stage |
+| bias_startup | at most 10 us | 1.14 us | 1.36 us | ss_hot | extracted first stage |
+| model_agreement | at most 10% | 0.69% | 1.10% | ss_cold | model against the extracted first stage |
 | logic_bench | 0 failures | 0 | (no corners) | Icarus | sequencer RTL and model |
 | logic_reset | 0 unknown outputs | 0 | (no corners) | Icarus | sequencer RTL |
 | logic_setup_slack | at least 0 ns | 2.98 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
 | logic_hold_slack | at least 0 ns | 0.135 ns | (slow and fast, 5% derate) | OpenROAD | routed sequencer |
 | logic_route | 0 violations | 0 | - | OpenROAD | routed sequencer |
-| ripple_stretch (stretch) | at most 40 mV | 44.6 mV (seed 17 of 20), missed | 54.6 mV, missed | ff_hot, seed 17 | extracted first stage |
-| residual_stretch (stretch) | -10 to 10 uV | 7.04 uV (seed 19 of 20), met | 8.55 uV, met | ss_hot, seed 19 | extracted first stage |
-| ripple_3sigma (project row) | at most 100 mV | 63.6 mV | 79.0 mV | ff_cold | extracted first stage, mismatch off, 906 uV of offset inside the chopping |
-| gain_mismatch (project row) | 98.5 to 101.5 | 100.95 (seed 4 of 30) | 101.02 | ss_cold, seed 4 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
-| crossing_dm (project row) | 30 to 100 kHz | 46.7 kHz | 37.2 and 59.2 kHz | ss_hot and ff_cold | extracted first stage |
+| ripple_stretch (stretch) | at most 40 mV | 35.7 mV (seed 2 of 20), met | 43.0 mV, missed | ff_cold, seed 2 | extracted first stage |
+| residual_stretch (stretch) | -10 to 10 uV | 4.03 uV (seed 7 of 20), met | 4.62 uV, met | ss_hot, seed 7 | extracted first stage |
+| ripple_3sigma (project row) | at most 100 mV | 63.3 mV | 78.8 mV | ff_cold | extracted first stage, mismatch off, 896 uV of offset inside the chopping |
+| residual_symmetric (project row) | -0.5 to 0.5 uV | -0.0006 uV | -0.0008 uV | ff_cold | extracted first stage, mismatch off |
+| gain_mismatch (project row) | 98.5 to 101.5 | 100.49 (seed 21 of 30) | 100.61 | ss_cold, seed 19 of 30; run at tt, ss_cold, ff_cold | extracted first stage |
+| crossing_dm (project row) | 30 to 100 kHz | 47.0 kHz | 37.4 and 59.6 kHz | ss_hot and ff_cold | extracted first stage |
 | bias_current (project row) | 0.95 to 8 uA | 2.76 uA | 1.93 and 4.19 uA | ss_cold and ff_hot | extracted first stage |
 | bias_n (project row) | at most 4 | 2.11 | 2.22 | ff_hot | extracted first stage |
 | startup_release (project row) | at most 200 mV | 14.7 mV | 21.5 mV | ff_cold | extracted first stage |
-| cm_error (project row) | at most 100 mV | 47.9 mV (seed 20 of 30) | 50.8 mV | ff_hot, seed 20 of 30 | extracted first stage |
-| idd_off (project row, architecture's budget) | at most 1 uA | 0.015 uA | 0.878 uA | ff_hot | extracted first stage |
+| cm_error (project row) | at most 100 mV | 51.1 mV (seed 10 of 30) | 57.1 mV | ff_hot, seed 10 of 30 | extracted first stage |
+| idd_off (project row, architecture's budget) | at most 1 uA | 0.015 uA | 0.876 uA | ff_hot | extracted first stage |
 | logic_equivalence (project row) | 0 unproven | 0 of 122 partitions | (no corners) | eqy | routed against simulated sequencer |
 | chop_runt (project row) | at most 108 mV | (run at ss_hot and ff_cold) | 0.0069 mV | ss_hot | routed sequencer on transistors |
-| model_tau (project row) | at most 5% | 1.82% | 2.70% | ss_cold | model against the extracted first stage |
-| model_ready_gain (project row) | 98.5 to 101.5 | 100.436 (seed 1 of 2) | 100.436 | tt, seed 1 of 2 | extracted first stage with mismatch and sequencer |
-| model_ripple (project row) | at most 10% | 3.50% (seed 2 of 2) | 3.50% | tt, seed 2 of 2 | model against the extracted first stage with mismatch |
+| model_tau (project row) | at most 5% | 1.48% | 2.30% | ss_cold | model against the extracted first stage |
+| model_ready_gain (project row) | 98.5 to 101.5 | 100.63 (seed 2 of 2) | 100.63 | tt, seed 2 of 2 | extracted first stage with mismatch and sequencer |
+| model_ripple (project row) | at most 10% | 2.16% (seed 1 of 2) | 2.16% | tt, seed 1 of 2 | model against the extracted first stage with mismatch |
 
 The ripple rows judge 20 fixed seeds; ripple_3sigma judges the ripple at three times the raw offset
 sigma of a 100-seed record, so that it holds over the distribution and not only on those seeds. Its
 bench (benches/ripple3s.sp) runs with mismatch off, so the clock's own coupling enters once and
 unscaled, and injects a current between the folding nodes, inside the chopping, sized by two
-operating points to give 906 uV at the input, three times the 302.0 uV of doc/offset100.rst. Over
-100 seeds at ff_cold and ss_hot (doc/chop100.rst, `make chop100`, extracted first stage) the worst
-ripple is 69.5 mV (ff_cold, seed 79) and the worst residual offset 9.45 uV (ss_hot, seed 37), every
-run converged, and no seed exceeds either row's limit; 11 seeds at ff_cold and 1 at ss_hot exceed
-the 40 mV of the ripple's stretch row, and none the 10 uV of the residual's.
+operating points to give 896 uV at the input, three times the 298.8 uV of doc/offset100.rst. Over
+100 seeds at ff_cold and ss_hot (doc/chop100.rst, `make chop100` on 3b0398d, extracted first stage
+and divider) the worst ripple is 67.7 mV (ff_cold, seed 86) and the worst residual offset 5.26 uV
+(ss_hot, seed 86), every run converged, and no seed exceeds either row's limit; 10 seeds at ff_cold
+and 1 at ss_hot exceed the 40 mV of the ripple's stretch row, and none the 10 uV of the residual's.
 
 The model view is the real-number model (rtl/tafbridge_model.sv) with its parameters taken at each
 corner from block runs on the transistors, compared with a separate transistor wake-up on three
@@ -191,17 +189,29 @@ The routed sequencer is the Yosys netlist that every transistor row simulates, p
 the kit's OpenROAD flow, and eqy proves the two equal. chop_runt runs the routed netlist on the
 kit's stdcell transistors with EN falling while CLK is low.
 
-signoff/tafbridge_fs.toml judges the drawn block alone: DRC (the kit's KLayout deck) and LVS (Magic
-and Netgen, 68 devices) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30 seeds
-(318.2 uV), and three project rows measured on the GDS by layout/measure.py are met: every N+ area
-outside a well lies within 17.48 um of a substrate tie (at most 20), the least space beside a wide
-line is 3.16 um over the rule, and the two devices of each pair have their gate centroids 0 um apart.
+signoff/tafbridge_fs.toml judges the drawn first stage alone: DRC (the kit's KLayout deck) and LVS
+(Magic and Netgen, 74 devices) are clean, the locked row offset_raw_sigma_drawn is met at tt on 30
+seeds (264.8 uV), and four project rows measured by layout/measure.py are met. The two devices of
+each pair have their gate centroids 0 um apart, the pair arrays read from the GDS have no position
+that differs from budget/partition.json and a dummy at both ends of every row, every pair well and
+chopper group is enclosed by a closed P+ ring (12 looked at), and the wiring capacitances of every
+mirror pair of nets in the extraction differ by 0.0000 fF, because the block is one half and its
+image turned by 180 degrees. With mismatch off the residual offset is under 0.001 uV at every corner
+(residual_symmetric), against +2.68 uV as first drawn.
 
-The ten planted faults are caught:
+signoff/tafbridge_div.toml judges the drawn divider alone: DRC and LVS (Magic and Netgen) are clean,
+the locked row dc_gain_div_drawn gives 100.17 (tt), 100.26 (ss_hot) and 100.14 (ff_cold) with the
+divider extracted and the other blocks on their schematics, the ratio's sigma over 100 seeds at tt
+is 0.0744% (div_ratio_sigma, at most 0.15%; 0.291% with middle resistors of one unit), and every
+unit of the array joins the chain that the pattern gives it (div_pattern).
+
+The twelve planted faults are caught:
 
 | Fault | Caught by |
 |---|---|
-| a unit of pair A wired to the other device | LVS |
+| the gate of a unit of pair A wired to the other device's gate | LVS |
+| the end dummy left out of pair A's rows | pair_pattern |
+| the pair rows drawn AAAABBBB and BBBBAAAA | pair_pattern |
 | the Miller capacitor at a tenth of its area (two entries) | crossing_dm and stability_cm, at all five corners |
 | the start-up device's gate tied to VSS | bias_startup |
 | the start-up node's pull-down off, so the start-up device never lets go | bias_current, 19.3 to 29.6 uA at all five corners |
@@ -212,17 +222,15 @@ The ten planted faults are caught:
 | chop cut between the sequencer and its level shifter | model_ripple |
 
 The raw offset sigma is quoted only from records of 100 seeds or more. `make offset100`
-(doc/offset100.rst, extracted first stage, tt) gives 302.0 +- 21.5 uV; the 30 fixed seeds of offset_raw_sigma give 307
-to 329 uV at the five corners. Before the present first stage, 100 seeds gave 495 uV extracted and
-425 uV on the schematic, not significantly different, 460 uV pooled: an earlier README said that the
-offset rose with extraction, which compared the two views seed by seed while the draws had moved
-(Magic's device order, the eight dummies' draws, and the as and ad values that select the kit's
-mismatch branch), so it was wrong. With mismatch off the extracted first stage still gives a few uV
-of residual offset of one sign: a layout asymmetry of the clock coupling remains (design notes,
-drawn first stage), which the redrawn first stage is to remove.
+(doc/offset100.rst, on 5b34239, extracted first stage and divider, tt) gives 298.8 +- 21.2 uV; the
+30 fixed seeds of offset_raw_sigma give 259 to 265 uV at the five corners. Before the present first
+stage, 100 seeds gave 495 uV extracted and 425 uV on the schematic, not significantly different, 460
+uV pooled: an earlier README said that the offset rose with extraction, which compared the two views
+seed by seed while the draws had moved (Magic's device order, the dummies' draws, and the as and ad
+values that select the kit's mismatch branch), so it was wrong.
 
-The stretch rows gate nothing. residual_stretch is met on the locked seeds (8.55 uV at worst), and
-ripple_stretch is not (54.6 mV at worst). The design notes record three attempts at each. The best
+The stretch rows gate nothing. residual_stretch is met on the locked seeds (4.62 uV at worst), and
+ripple_stretch is not (43.0 mV at worst, ff_cold). The design notes record three attempts at each. The best
 ripple was 45.2 mV (Miller capacitors 1.23 times larger, not kept, because crossing_dm fell to 30.35
 kHz at ss_hot); pairs of 16 units on the schematic gave 47.9 mV. The best residual was 8.47 uV (the
 same larger capacitors), against 8.55 uV as landed and 12.5 uV with NMOS cascodes of four rather than
@@ -235,12 +243,14 @@ ss_hot; it stands on the pending list (second_stage_swing). `make crossings` (do
 and `make montecarlo` (doc/budget_monte_carlo.rst) ran on earlier commits, before the present first
 stage.
 
-![The drawn first stage: pair rows at the top, the PMOS row on VDDA, the NMOS row at the bottom, spines on the right](doc/tafbridge_fs.png)
+![The drawn first stage: the pair rows about the centre, the PMOS rows and then the NMOS rows outwards in each half, Metal4 spines at both sides, and the pins on the top edge](doc/tafbridge_fs.png)
+
+![The drawn divider: seven rows of rppd units, the middle resistors in the centre row, dummies at every row end, a P+ ring](doc/tafbridge_div.png)
 
 ![Wake-up at tt: differential output and READY for EN just before a CLK edge (outputs starting at VDDA) and just after (outputs starting at VSS)](doc/wake_tt.png)
 
 doc/wake_tt.png is written by tools/plot_wake.py from the wake bench's records at tt of the same run,
-with the first stage extracted (`make` writes the same plot into build/).
+with the first stage and the divider extracted (`make` writes the same plot into build/).
 
 ## Commands
 
@@ -268,9 +278,8 @@ project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-f
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk) and the `signoff` tool, which judges what the project has built. The last line of `signoff
 run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending. `.ci/run` installs what it uses, runs `make` and `make test`, and
-prints its duration and CPU time. The run behind the results took 37 min 42 s and 126.0
-CPU-minutes on an otherwise idle 8-core machine (127.7 from the machine's own count in /proc/stat),
-against a budget of 150 CPU-minutes. `make test`
+prints its duration and CPU time. The run behind the results took 33 min 21 s and 112.7 CPU-minutes on an otherwise idle
+8-core machine, against a budget of 150 CPU-minutes. `make test`
 runs at most four simulations at a time (JOBS): on this machine a simulation's CPU time grows by
 about 1.28 times when all eight cores run, and the run of 31f4888 with eight at a time took 194.4
 CPU-minutes; with four at a time, 8cc3662 took 156.5. The benches of an earlier commit had taken

@@ -63,7 +63,7 @@ Rules of use:
 - EN must be low while VDDD comes up. EN is the sequencer's only reset.
 - CLK must run while EN is high. Nothing watches the clock, so if CLK stops the choppers freeze in one
   phase and the output carries 100 times the raw offset while READY stays high (about 30 mV at one
-  sigma of the raw offset, 302 uV over 100 seeds at tt in the project's record of `make offset100`).
+  sigma of the raw offset, 298.8 uV over 100 seeds at tt in the project's record of `make offset100`).
 - The output is read as its average over whole chopper periods (5 us), which removes the ripple.
 
 ## Operation and timing
@@ -91,7 +91,7 @@ CLK edge: the hold closes, opens two cycles later and READY rises nine cycles af
 
 ## Electrical characteristics
 
-All figures below come from the clean-clone run of .ci/run at commit 0fab642 on 2026-12-26 (37 min 42 s, 126.0 CPU-minutes, SIGNOFF PASS on both configurations). Min and Max are the least and greatest value over the corners
+All figures below come from the clean-clone .ci/run of commit ee79c1b on 2026-12-26 (build/signoff of that run). Min and Max are the least and greatest value over the corners
 and seeds run, and Typ is the value at tt (the median of the tt seeds where a row runs over seeds).
 The corners are tt (3.3 V, 27 C) and ss and ff at -40 C and 125 C, with VDDA and VDDD at their slow
 (3.0 V, 1.08 V) or fast (3.6 V, 1.32 V) ends. Mismatch rows use fixed seeds. The amplifier's rows
@@ -102,51 +102,68 @@ analysis. Rows named as stretch gate nothing.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 307.2 | 318.2 | 329 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
-| chopped residual input offset, averaged over whole chopper periods, worst seed (`residual_offset`) | at least -30, at most 30 | -4.629 | 2.526 | 8.554 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
-| output chopper ripple, peak to peak, worst seed (`ripple`) | at most 100 | 0.8782 | 17.7 | 54.59 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
-| enable to period-averaged output within 1% of final, bridge at 10 mV, whole circuit with sequencer (`wakeup`) | at most 60 | 35.22 | 38.48 | 42.41 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| input noise density averaged over 150 to 250 kHz, choppers static; an estimate from .noise (`noise`) | at most 30 | 18.41 | 22.82 | 28.92 | nV/rtHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| DC gain from the period-averaged transient: 100 within 1.5% (`dc_gain`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.3 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| average supply current, enabled and chopping, bridge excitation excluded (`supply_current`) | at most 600 | 228.9 | 228.9 | 228.9 | uA | tt; 1 | transistors, first stage extracted | met |
-| stretch: output chopper ripple, worst seed (`ripple_stretch`) | at most 40 | 0.8782 | 17.7 | 54.59 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | missed (stretch, gates nothing) |
-| stretch: chopped residual input offset, worst seed (`residual_stretch`) | at least -10, at most 10 | -4.629 | 2.526 | 8.554 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage extracted | met |
-| whole circuit with sequencer: READY rises by 60 us and the period-averaged gain just after it is 100 within 1.5% (`function_tt`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.2 | V/V | tt; 1 | transistors, first stage extracted | met |
-| the main function at every corner (`function`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.3 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| phase margin of the differential loop through the divider, choppers static (`stability_dm`) | at least 60 | 88.47 | 88.69 | 88.83 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| phase margin of the common-mode feedback loop, choppers static (`stability_cm`) | at least 45 | 52.18 | 56.88 | 60.92 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| bias start-up from every node at zero: time until the bias current is within 5% of its final value (`bias_startup`) | at most 10 | 1.126 | 1.126 | 1.355 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.6191 | 0.8387 | 1.294 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| combined raw input offset, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma`) | at most 800 | 259.3 | 264.5 | 265.1 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage and divider extracted | met |
+| chopped residual input offset, averaged over whole chopper periods, worst seed (`residual_offset`) | at least -30, at most 30 | -4.288 | -0.9357 | 4.62 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage and divider extracted | met |
+| output chopper ripple, peak to peak, worst seed (`ripple`) | at most 100 | 1.044 | 14.68 | 43.03 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage and divider extracted | met |
+| enable to period-averaged output within 1% of final, bridge at 10 mV, whole circuit with sequencer (`wakeup`) | at most 60 | 35.11 | 38.35 | 42.25 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| input noise density averaged over 150 to 250 kHz, choppers static; an estimate from .noise (`noise`) | at most 30 | 18.35 | 22.77 | 28.86 | nV/rtHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| DC gain from the period-averaged transient: 100 within 1.5% (`dc_gain`) | at least 98.5, at most 101.5 | 100.1 | 100.2 | 100.2 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| average supply current, enabled and chopping, bridge excitation excluded (`supply_current`) | at most 600 | 228.6 | 228.6 | 228.6 | uA | tt; 1 | transistors, first stage and divider extracted | met |
+| stretch: output chopper ripple, worst seed (`ripple_stretch`) | at most 40 | 1.044 | 14.68 | 43.03 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage and divider extracted | missed (stretch, gates nothing) |
+| stretch: chopped residual input offset, worst seed (`residual_stretch`) | at least -10, at most 10 | -4.288 | -0.9357 | 4.62 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 20 | transistors, first stage and divider extracted | met |
+| whole circuit with sequencer: READY rises by 60 us and the period-averaged gain just after it is 100 within 1.5% (`function_tt`) | at least 98.5, at most 101.5 | 100.2 | 100.2 | 100.2 | V/V | tt; 1 | transistors, first stage and divider extracted | met |
+| the main function at every corner (`function`) | at least 98.5, at most 101.5 | 100.1 | 100.2 | 100.2 | V/V | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| phase margin of the differential loop through the divider, choppers static (`stability_dm`) | at least 60 | 88.57 | 88.77 | 88.9 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| phase margin of the common-mode feedback loop, choppers static (`stability_cm`) | at least 45 | 53.52 | 58.11 | 62.03 | deg | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| bias start-up from every node at zero: time until the bias current is within 5% of its final value (`bias_startup`) | at most 10 | 1.136 | 1.136 | 1.361 | us | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| real-number model's wake-up time against the transistors', from block runs at the same corner (`model_agreement`) | at most 10 | 0.4975 | 0.6925 | 1.103 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
 | failed checks of the sequencer's self-checking bench around the model (`logic_bench`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
 | outputs still unknown after reset in the Icarus reset test (`logic_reset`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | RTL in Icarus | met |
 | worst setup slack of the routed sequencer, slow and fast corners, 5% derate (`logic_setup_slack`) | at least 0 | 2.98 | 2.98 | 2.98 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate (`logic_hold_slack`) | at least 0 | 0.1346 | 0.1346 | 0.1346 | ns | tt; 1 | routed sequencer (OpenROAD) | met |
 | router violations of the routed sequencer (`logic_route`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
-| DC gain with mismatch, both chopper phases averaged, bridge at +10 and -10 mV (`gain_mismatch`) | at least 98.5, at most 101.5 | 99.06 | 99.95 | 101 |  | tt, ss_cold, ff_cold; 30 | transistors, first stage extracted | met |
-| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00339 | 0.01528 | 0.8781 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| output chopper ripple with a raw offset of three sigmas of the 100-seed record, inside the chopping, mismatch off (`ripple_3sigma`) | at most 100 | 51.45 | 63.6 | 78.98 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| crossing frequency of the differential loop through the divider, choppers static (`crossing_dm`) | at least 30, at most 100 | 37.24 | 46.66 | 59.19 | kHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| final current of the beta multiplier's resistor, the lower of the start-up bench's two cases (`bias_current`) | at least 0.95, at most 8 | 1.934 | 2.759 | 4.19 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| output common mode from VDDA/2 with mismatch, choppers held, bridge balanced, closed loop, worst seed (`cm_error`) | at most 100 | 0.0363 | 13.76 | 50.83 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage extracted | met |
-| final voltage on the beta multiplier's resistor over UT ln(8), the higher of the start-up bench's two cases (`bias_n`) | at most 4 | 2.077 | 2.113 | 2.221 |  | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
-| final level of the start-up node sx, the higher of the start-up bench's two cases (`startup_release`) | at most 200 | 9.185 | 14.75 | 21.53 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage extracted | met |
+| DC gain with mismatch, both chopper phases averaged, bridge at +10 and -10 mV (`gain_mismatch`) | at least 98.5, at most 101.5 | 99.44 | 99.99 | 100.6 |  | tt, ss_cold, ff_cold; 30 | transistors, first stage and divider extracted | met |
+| supply current with EN low and CLK running, both supplies, from a transient: the architecture's 1 uA (`idd_off`) | at most 1 | 0.00602 | 0.01489 | 0.8763 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| output chopper ripple with a raw offset of three sigmas of the 100-seed record, inside the chopping, mismatch off (`ripple_3sigma`) | at most 100 | 51.14 | 63.32 | 78.82 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| residual input offset after chopping with mismatch off, extracted first stage (`residual_symmetric`) | at least -0.5, at most 0.5 | -0.000805 | -0.000607 | -0.00041 | uV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| crossing frequency of the differential loop through the divider, choppers static (`crossing_dm`) | at least 30, at most 100 | 37.43 | 46.95 | 59.64 | kHz | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| final current of the beta multiplier's resistor, the lower of the start-up bench's two cases (`bias_current`) | at least 0.95, at most 8 | 1.934 | 2.759 | 4.19 | uA | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| output common mode from VDDA/2 with mismatch, choppers held, bridge balanced, closed loop, worst seed (`cm_error`) | at most 100 | 0.00607 | 12.52 | 57.08 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 30 | transistors, first stage and divider extracted | met |
+| final voltage on the beta multiplier's resistor over UT ln(8), the higher of the start-up bench's two cases (`bias_n`) | at most 4 | 2.077 | 2.113 | 2.221 |  | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
+| final level of the start-up node sx, the higher of the start-up bench's two cases (`startup_release`) | at most 200 | 9.185 | 14.75 | 21.53 | mV | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | transistors, first stage and divider extracted | met |
 | partitions of the routed sequencer (outputs, state bits and shared nets) that eqy did not prove equal to the netlist the benches simulate (`logic_equivalence`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | routed sequencer (OpenROAD) | met |
 | largest chop voltage while CLK is low after EN falls, just after CLK falls, mid-low and 20 ns before CLK rises; routed sequencer loaded by the chopper level shifter (`chop_runt`) | at most 108 | 0.00411 | none | 0.00685 | mV | ss_hot, ff_cold; 1 | routed sequencer on transistors | met |
-| model's settling time constant against the transistors', fitted to the period-averaged output after the hold's release (`model_tau`) | at most 5 | 1.391 | 1.818 | 2.701 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
-| whole circuit with mismatch and sequencer: period-averaged gain over the period after READY (`model_ready_gain`) | at least 98.5, at most 101.5 | 100.1 | 100.3 | 100.4 | V/V | tt; 2 | transistors with mismatch, first stage extracted | met |
-| model's chopper ripple with the seed's chopped offset against the transistors', peak to peak at the record's end (`model_ripple`) | at most 10 | 0.9694 | 2.235 | 3.5 | % | tt; 2 | model against transistors | met |
+| model's settling time constant against the transistors', fitted to the period-averaged output after the hold's release (`model_tau`) | at most 5 | 1.081 | 1.483 | 2.303 | % | tt, ss_cold, ss_hot, ff_cold, ff_hot; 1 | model against transistors | met |
+| whole circuit with mismatch and sequencer: period-averaged gain over the period after READY (`model_ready_gain`) | at least 98.5, at most 101.5 | 99.97 | 100.3 | 100.6 | V/V | tt; 2 | transistors with mismatch, first stage and divider extracted | met |
+| model's chopper ripple with the seed's chopped offset against the transistors', peak to peak at the record's end (`model_ripple`) | at most 10 | 2.036 | 2.1 | 2.164 | % | tt; 2 | model against transistors | met |
 
 ### Drawn first stage
 
-The first stage with its four choppers is drawn from the kit's device cells. DRC (the kit's KLayout
+The first stage with its four choppers is drawn from the kit's device cells as one half and its
+image turned by 180 degrees, each pair well and chopper group in a P+ ring. DRC (the kit's KLayout
 deck) and LVS (Magic and Netgen) run in the same sign-off, and the rows below judge the block alone.
+The block carries the kit's nofill marking over its whole area, and the chip's fill must be kept out
+of it.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 318.2 | 318.2 | 318.2 | uV | tt; 30 | first stage extracted, alone | met |
-| largest distance from any N+ area outside a well to a substrate tie (LU.b), measured by our own script (`latchup_tie_distance`) | at most 20 | 17.48 | 17.48 | 17.48 | um | tt; 1 | drawn GDS | met |
-| least spacing beside wide lines less the rule's (M1.e 0.22, M2 to M5 0.24, 0.6 past 10 um, TopMetal2 5), by our own script (`wide_line_space`) | at least 0 | 3.16 | 3.16 | 3.16 | um | tt; 1 | drawn GDS | met |
+| combined raw input offset with the first stage drawn and extracted, choppers held, no trim: sigma over a fixed-seed set (`offset_raw_sigma_drawn`) | at most 800 | 264.7 | 264.7 | 264.7 | uV | tt; 30 | first stage extracted, alone | met |
 | distance between the gate centroids of the two devices of pair A and of pair B, the worse of the two (`pair_centroids`) | at most 0.1 | 0 | 0 | 0 | um | tt; 1 | drawn GDS | met |
+| positions of the pair arrays that differ from the partition's pattern, and end dummies missing, by our own script (`pair_pattern`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | drawn GDS | met |
+| pair wells and chopper groups that no closed P+ ring encloses, by our own script (`rings`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | drawn GDS | met |
+| largest difference between the wiring capacitance of a net pair and of its mirror pair (ga1 and ga2 to one third net, and so on) (`mirror_coupling`) | at most 0.1 | 0 | 0 | 0 | fF | tt; 1 | drawn GDS | met |
+
+### Drawn divider
+
+The 99:2:99 divider is 245 rppd units in seven interdigitated rows, each middle resistor 4 x 4 units,
+with dummies at every row end. Its own sign-off runs DRC, LVS and the rows below on the drawn and
+extracted divider.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Corners, runs a corner | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| DC gain from the period-averaged transient with the divider drawn and extracted: 100 within 1.5% (`dc_gain_div_drawn`) | at least 98.5, at most 101.5 | 100.1 | 100.2 | 100.3 | V/V | tt, ss_hot, ff_cold; 1 | divider extracted, other blocks on schematics | met |
+| sigma of the divider's ratio error against 100, divider alone at DC (`div_ratio_sigma`) | at most 0.15 | 0.07442 | 0.07442 | 0.07442 | % | tt; 100 | divider extracted, alone | met |
+| array positions whose unit joins another chain than the pattern's, and end dummies missing, by our own script (`div_pattern`) | at most 0 | 0 | 0 | 0 |  | tt; 1 | drawn GDS | met |
 
 ## Real-number model
 
@@ -163,11 +180,11 @@ Without mismatch the circuit is symmetric, and Vos is zero to the solver's preci
 
 | Corner | G (V/V) | f_cl (kHz) | Vos (uV) | T_start (us) | wake-up, model (us) | wake-up, transistors (us) | error (%) | error from release (%) | ripple, transistors (mV) | tau, model (us) | tau, transistors (us) | tau error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.998 | 47.6 | 5.2e-07 | 0.469 | 38.15 | 38.48 | 0.84 | 1.76 | 1.56 | 3.343 | 3.405 | 1.82 |
-| ss_cold | 99.997 | 39.7 | -4.3e-07 | 0.521 | 41.15 | 41.69 | 1.29 | 2.50 | 1.49 | 4.006 | 4.117 | 2.70 |
-| ss_hot | 100.051 | 37.9 | -2e-07 | 0.492 | 42.00 | 42.41 | 0.96 | 1.83 | 1.67 | 4.193 | 4.273 | 1.86 |
-| ff_cold | 99.996 | 60.6 | -8.2e-08 | 0.453 | 34.93 | 35.22 | 0.83 | 1.95 | 1.52 | 2.625 | 2.682 | 2.15 |
-| ff_hot | 100.007 | 57.8 | 6.9e-08 | 0.430 | 35.50 | 35.73 | 0.62 | 1.43 | 1.61 | 2.754 | 2.792 | 1.39 |
+| tt | 99.997 | 47.8 | -1.1e-06 | 0.469 | 38.08 | 38.35 | 0.69 | 1.47 | 0.32 | 3.327 | 3.377 | 1.48 |
+| ss_cold | 99.995 | 39.9 | -9.7e-06 | 0.521 | 41.06 | 41.52 | 1.10 | 2.14 | 0.45 | 3.985 | 4.079 | 2.30 |
+| ss_hot | 100.047 | 38.0 | 4.3e-06 | 0.493 | 41.93 | 42.25 | 0.76 | 1.46 | 0.53 | 4.178 | 4.239 | 1.45 |
+| ff_cold | 99.995 | 61.0 | -5.5e-06 | 0.454 | 34.86 | 35.11 | 0.72 | 1.69 | 0.29 | 2.609 | 2.658 | 1.86 |
+| ff_hot | 100.006 | 58.0 | 4.9e-06 | 0.430 | 35.45 | 35.63 | 0.50 | 1.16 | 0.22 | 2.742 | 2.772 | 1.08 |
 
 At tt the bench also runs two mismatch seeds, each with its own operating points, model and
 transistor wake-up, so that the whole circuit chops a real raw offset. The model's ripple is compared
@@ -177,8 +194,8 @@ alone, which the model lacks.
 
 | Seed at tt | Vos, chopped (uV) | unchopped (uV) | ripple, model (mV) | ripple, transistors (mV) | ripple error (%) | READY gain (V/V) |
 |---|---|---|---|---|---|---|
-| 1 | 438.9 | 0.36 | 31.58 | 31.28 | 0.97 | 100.436 |
-| 2 | 153.7 | -0.26 | 11.14 | 11.55 | 3.50 | 100.109 |
+| 1 | -612.4 | -0.19 | 44.20 | 43.27 | 2.16 | 99.969 |
+| 2 | -399.1 | 0.00 | 29.14 | 28.56 | 2.04 | 100.631 |
 
 ## Plots
 
@@ -197,7 +214,7 @@ drawn from the GDS that the run extracted.
 
 Rows that missed in the run:
 
-- `ripple_stretch`: missed (stretch, gates nothing), worst 54.59 mV against at most 40.
+- `ripple_stretch`: missed (stretch, gates nothing), worst 43.03 mV against at most 40.
 
 Rows without a value in the run:
 
