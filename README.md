@@ -295,7 +295,7 @@ machine.
 | rtl/, synth/ | the sequencer, the real-number model and the sequencer's Yosys script |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, one a bench, the includes they share, the model bench and the sequencer's testbenches |
-| tools/ | the datasheet generator, the wake-up plot and the writers of the 100-seed records |
+| tools/ | the datasheet generator, the wake-up plot, the first stage's layout figure and the writers of the 100-seed records |
 | meas/ | period averaging, ripple and settling figures from the benches' records |
 | budget/ | the error-budget tool, whose choice of partitioning the netlist and the layout follow, and its Monte Carlo check |
 | crossings/ | the configuration and table generator of `make crossings` |
