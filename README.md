@@ -119,10 +119,12 @@ which Magic would otherwise erase on reading the GDS. Every pin is on Metal4 on 
 ## Results
 
 The figures come from one run of `.ci/run` on a clean clone of commit ee79c1b on 2026-12-26, which
-ran `make` and `make test` and ended SIGNOFF PASS on all three configurations (33 min 21 s, 112.7 CPU-minutes). A last
-clean-clone run, of f40ca1b (these documents and the datasheet's view labels on top of ee79c1b),
-gave every figure equal in 28 min 4 s and 93.2 CPU-minutes. The run before ee79c1b's, of 99ceb79, gave every figure equal but stopped the supply bench at ff_cold (design
-notes, supply bench stall at ff_cold after the redraw). In signoff/tafbridge.toml every transistor
+ran `make` and `make test` and ended SIGNOFF PASS on all three configurations (33 min 21 s, 112.7
+CPU-minutes). A last clean-clone run, of f40ca1b (these documents and the datasheet's view labels
+on top of ee79c1b), gave every figure equal in 28 min 4 s and 93.2 CPU-minutes. The run before,
+of 99ceb79, stopped the supply bench at ff_cold, and its other figures were the same but for
+supply_current at tt (228.603 against 228.601 uA) (design notes, supply bench stall at ff_cold after
+the redraw). In signoff/tafbridge.toml every transistor
 row simulates the first stage and the divider as extracted from their GDS (capacitance only), with
 the other blocks on their schematics and 20 fF on each net between blocks; that view is named
 "extracted first stage" below. The corners are tt, and ss and ff at -40 C and 125 C with the
