@@ -8,7 +8,10 @@ DIV_GDS := build/gds/tafbridge_div.gds
 # KLayout finds the kit's PCells through KLAYOUT_PATH.
 # The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
 # so two layout builds at once (signoff runs faults side by side) each get a folder of their own.
-KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# KLAYOUT opens the folder, KLAYOUT_AGAIN runs in it later in the same recipe line, and DONE removes it.
+KLAYOUT_AGAIN := TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := tmp=$$(mktemp -d) && $(KLAYOUT_AGAIN)
+DONE := status=$$?; rm -rf $$tmp; exit $$status
 WAKE_RUN := build/signoff/tafbridge.sim.wake/spec/wake/tt
 WAKE_FILES := $(addprefix $(WAKE_RUN)/wake_,before_high.txt after_low.txt)
 
@@ -54,26 +57,25 @@ plot: wake
 layout: $(GDS) $(DIV_GDS)
 $(GDS): layout/tafbridge_fs.py layout/parts.py budget/partition.json
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/tafbridge_fs.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+	$(KLAYOUT) -r layout/tafbridge_fs.py -rd out=$@; $(DONE)
 
 # DRAWN DIVIDER
 layout-div: $(DIV_GDS)
 $(DIV_GDS): layout/tafbridge_div.py layout/parts.py cells/tafbridge_div.py
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/tafbridge_div.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+	$(KLAYOUT) -r layout/tafbridge_div.py -rd out=$@; $(DONE)
 
 layout-png: $(GDS) $(DIV_GDS) deps
 	@mkdir -p build/png
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(GDS) -rd png=build/png/fs.png -rd width=420 -rd height=1000 \
-	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  && $(KLAYOUT_AGAIN) -r layout/snapshot.py \
 	  -rd gds=$(GDS) -rd png=build/png/fs_pins_right.png -rd width=1200 -rd height=420 -rd box=53,300,96,315 \
-	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  && $(KLAYOUT_AGAIN) -r layout/snapshot.py \
 	  -rd gds=$(GDS) -rd png=build/png/fs_pins_left.png -rd width=1200 -rd height=420 -rd box=-94,300,-51,315 \
-	  && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	  && $(KLAYOUT_AGAIN) -r layout/snapshot.py \
 	  -rd gds=$(DIV_GDS) -rd png=doc/tafbridge_div.png -rd width=1000 -rd height=440 \
 	  && $(PYTHON) tools/layout_figure.py build/png/fs.png build/png/fs_pins_right.png build/png/fs_pins_left.png \
-	  -o doc/tafbridge_fs.png; \
-	  status=$$?; rm -rf $$tmp; exit $$status
+	  -o doc/tafbridge_fs.png; $(DONE)
 
 # TESTS AND SIGN-OFF
 # At most four runs at a time. On an idle 8-core machine a chop run took 28 CPU-seconds with eight

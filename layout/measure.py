@@ -67,22 +67,7 @@ class Drawn:
         l2n.connect(cont)
         l2n.connect(cont, diffusion)
         l2n.connect(cont, poly)
-        metals = {}
-        for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-            index = layout.find_layer(*METALS[name])
-            if index is not None:
-                metals[name] = l2n.make_layer(index, name)
-                l2n.connect(metals[name])
-        if "Metal1" in metals:
-            l2n.connect(cont, metals["Metal1"])
-        for lower, spec, upper in VIAS:
-            index = layout.find_layer(*spec)
-            if index is None or lower not in metals or upper not in metals:
-                continue
-            via = l2n.make_layer(index, f"via_{lower}")
-            l2n.connect(via)
-            l2n.connect(via, metals[lower])
-            l2n.connect(via, metals[upper])
+        _connect_metals(l2n, layout, cont, ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"))
         l2n.extract_netlist()
         self.l2n, self.poly, self.diffusion = l2n, poly, diffusion
         self.gates = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
@@ -93,12 +78,10 @@ class Drawn:
         net = self.l2n.probe_net(self.poly, pya.DPoint(um(self.layout, centre.x), um(self.layout, centre.y)))
         if net is None:
             raise MeasureError(f"gate at {centre} has no net")
-        return net.cluster_id
+        return net
 
-    def tied_in(self, gate, well_region):
+    def tied_in(self, net, well_region):
         """Whether the gate's net reaches diffusion inside the well, as a dummy's does."""
-        centre = gate.bbox().center()
-        net = self.l2n.probe_net(self.poly, pya.DPoint(um(self.layout, centre.x), um(self.layout, centre.y)))
         shapes = self.l2n.shapes_of_net(net, self.diffusion, True)
         return not (shapes & well_region).is_empty()
 
@@ -117,7 +100,8 @@ class Drawn:
                 continue
             devices, rows = {}, {}
             for gate in inside:
-                tag = "D" if self.tied_in(gate, well_region) else self.gate_net(gate)
+                net = self.gate_net(gate)
+                tag = "D" if self.tied_in(net, well_region) else net.cluster_id
                 if tag != "D":
                     devices.setdefault(tag, []).append(gate)
                 centre = gate.bbox().center()
@@ -246,18 +230,12 @@ def resistor_letters(layout, top, ends):
     Returns rows of letters from the top, each row left to right.
     """
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
-    cont, metal1 = _layer(l2n, layout, CONT, "cont"), _layer(l2n, layout, METALS["Metal1"], "Metal1")
-    metals = {"Metal1": metal1}
-    for name in ("Metal2", "Metal3", "Metal4"):
-        metals[name] = _layer(l2n, layout, METALS[name], name)
-    for layer in [cont] + list(metals.values()):
-        l2n.connect(layer)
-    l2n.connect(cont, metal1)
-    for lower, spec, upper in VIAS[:3]:
-        via = _layer(l2n, layout, spec, f"via_{lower}")
-        l2n.connect(via)
-        l2n.connect(via, metals[lower])
-        l2n.connect(via, metals[upper])
+    cont = _layer(l2n, layout, CONT, "cont")
+    l2n.connect(cont)
+    metals = _connect_metals(l2n, layout, cont, ("Metal1", "Metal2", "Metal3", "Metal4"))
+    if "Metal1" not in metals or "Metal4" not in metals:
+        raise MeasureError("no Metal1 for the heads or no Metal4 for the port labels")
+    metal1 = metals["Metal1"]
     index = layout.find_layer(*LABELS)
     if index is None:
         raise MeasureError("no port labels on Metal4")
@@ -410,6 +388,27 @@ def read_netlist(path):
             return f.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+
+
+def _connect_metals(l2n, layout, cont, names):
+    """The metals the layout has among names, joined by their vias and Metal1 to the contacts."""
+    metals = {}
+    for name in names:
+        index = layout.find_layer(*METALS[name])
+        if index is not None:
+            metals[name] = l2n.make_layer(index, name)
+            l2n.connect(metals[name])
+    if "Metal1" in metals:
+        l2n.connect(cont, metals["Metal1"])
+    for lower, spec, upper in VIAS:
+        index = layout.find_layer(*spec)
+        if index is None or lower not in metals or upper not in metals:
+            continue
+        via = l2n.make_layer(index, f"via_{lower}")
+        l2n.connect(via)
+        l2n.connect(via, metals[lower])
+        l2n.connect(via, metals[upper])
+    return metals
 
 
 def _layer(l2n, layout, spec, name):

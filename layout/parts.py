@@ -271,6 +271,10 @@ def ring_tap(canvas, outer, x, width=TIE_W):
     return x, y, "up"
 
 
+def grow(box, d):
+    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
+
+
 def box_region(box):
     x0, y0, x1, y1 = (snap(v) for v in box)
     return pya.Region(pya.Box(int(round(x0 * 1000)), int(round(y0 * 1000)),
@@ -316,13 +320,14 @@ def front_end(layout, cell):
     return drawn.merged()
 
 
-def boundary_and_nofill(canvas, box, pieces, drawn):
+def boundary_and_nofill(canvas, box, pieces):
     """prBoundary over the block, and the kit's nofill marking on every fillable layer.
 
     The marking is drawn as pieces (GFil.i limits a GatPoly:nofill shape to 400 um a side). On Activ
-    and GatPoly it leaves out drawn, the block's diffusion, poly, contacts and rppd bodies (PolyRes):
-    Magic reads 1/23 and 5/23 as obstructions in the plane of those layers, which erase what they cover.
+    and GatPoly it leaves out the block's own front end (front_end): Magic reads 1/23 and 5/23 as
+    obstructions in the plane of those layers, which erase what they cover. Draw it last.
     """
+    drawn = front_end(canvas.layout, canvas.cell)
     canvas.box(BOUNDARY, *box)
     marked = pya.Region()
     for piece in pieces:

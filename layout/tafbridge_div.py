@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "cells"))
 
 import tafbridge_div as divider
 from parts import (LINE, METAL1, METAL2, METAL3, METAL4, METAL4_PIN, METAL4_TEXT, VIA1, VIA2,
-                   VIA3, Canvas, Resistor, boundary_and_nofill, front_end, ring)
+                   VIA3, Canvas, Resistor, boundary_and_nofill, grow, ring)
 
 CELL = "tafbridge_div"
 PORTS = ["outp", "tapp", "tapn", "outn", "cm", "vss"]
@@ -245,7 +245,7 @@ def build(out):
 
     bbox = top.dbbox()
     box = (bbox.left, bbox.bottom, bbox.right, bbox.top)
-    boundary_and_nofill(canvas, box, [box], front_end(layout, top))
+    boundary_and_nofill(canvas, box, [box])
     layout.write(out)
 
 
@@ -271,10 +271,6 @@ def ring_box(probe):
     y0 = row_y(len(divider.PATTERN) - 1) + cell.bottom
     y1 = row_y(0) + cell.top
     return grow((x0, y0, x1, y1), RING_SPACE + RING_W)
-
-
-def grow(box, d):
-    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from parts import (GATPOLY, LINE, METAL2, METAL3, METAL4, METAL4_PIN, METAL4_TEXT, NWELL, TGO, VIA2, VIA3,
-                   Canvas, Mos, Tie, boundary_and_nofill, front_end, dummy, ring, ring_tap, shield, snap, unit_row)
+                   Canvas, Mos, Tie, boundary_and_nofill, grow, dummy, ring, ring_tap, shield, unit_row)
 
 PARTITION = "budget/partition.json"
 CELL = "tafbridge_fs"
@@ -152,10 +152,6 @@ class Row:
         self.left, self.right = -width / 2, width / 2
 
 
-def grow(box, d):
-    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
-
-
 def pmos(name, w, l, s, g, d):
     return Mos(name, "pmosHV", w, l, s, g, d)
 
@@ -265,7 +261,7 @@ def build(out):
     pieces = [(bbox.left, -split + gap, bbox.right, split - gap),
               (bbox.left, split + gap, bbox.right, bbox.top),
               (bbox.left, bbox.bottom, bbox.right, -split - gap)]
-    boundary_and_nofill(pins, (bbox.left, bbox.bottom, bbox.right, bbox.top), pieces, front_end(layout, top))
+    boundary_and_nofill(pins, (bbox.left, bbox.bottom, bbox.right, bbox.top), pieces)
     layout.write(out)
 
 
