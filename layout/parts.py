@@ -29,6 +29,7 @@ VIA = 0.19
 TIE_W = 0.5
 CONTACT = 0.16
 CONTACT_PITCH = 0.36
+LANDING = 0.85  # Metal1 and Metal2 under a doubled Via1
 
 
 def snap(value):
@@ -140,15 +141,11 @@ class Mos:
         canvas.box(METAL1, sx - 0.15, y + g.top + 0.07, sx + 0.15, y + g.top + 0.77)
         canvas.via(VIA1, sx, y + g.top + 0.575)
 
-        # diffusion landings, two vias each (V1.b)
-        canvas.box(METAL1, sx - 0.15, y + s.bottom, sx + 0.15, y + s.bottom + 0.85)
-        canvas.via(VIA1, sx, y + s.bottom + 0.2)
-        canvas.via(VIA1, sx, y + s.bottom + 0.62)
-        canvas.box(METAL2, sx - LINE / 2, y + s.bottom, sx + LINE / 2, y + s.bottom + 0.85)
-        canvas.box(METAL1, dx - 0.15, y + d.top - 0.85, dx + 0.15, y + d.top)
-        canvas.via(VIA1, dx, y + d.top - 0.2)
-        canvas.via(VIA1, dx, y + d.top - 0.62)
-        canvas.box(METAL2, dx - LINE / 2, y + d.top - 0.85, dx + LINE / 2, y + d.top)
+        # diffusion landings
+        canvas.box(METAL1, sx - 0.15, y + s.bottom, sx + 0.15, y + s.bottom + LANDING)
+        landing(canvas, sx, y + s.bottom, 1)
+        canvas.box(METAL1, dx - 0.15, y + d.top - LANDING, dx + 0.15, y + d.top)
+        landing(canvas, dx, y + d.top, -1)
 
 
 def dummy(name, kind, w, l, net):
@@ -219,9 +216,14 @@ class Tie:
         contacts(canvas, x + TIE_W / 2, y, y + h, vertical=True)
         if self.substrate:
             canvas.box(PSD, x - 0.1, y - 0.1, x + TIE_W + 0.1, y + h + 0.1)
-        canvas.via(VIA1, x + TIE_W / 2, y + 0.2)
-        canvas.via(VIA1, x + TIE_W / 2, y + 0.62)
-        canvas.box(METAL2, x + TIE_W / 2 - LINE / 2, y, x + TIE_W / 2 + LINE / 2, y + 0.85)
+        landing(canvas, x + TIE_W / 2, y, 1)
+
+
+def landing(canvas, x, end, direction):
+    """Two Via1 (V1.b pitch) and their Metal2, from end inwards (direction +1 up, -1 down)."""
+    for offset in (0.2, 0.62):
+        canvas.via(VIA1, x, end + direction * offset)
+    canvas.box(METAL2, x - LINE / 2, end, x + LINE / 2, end + direction * LANDING)
 
 
 def contacts(canvas, centre, start, end, vertical):
